@@ -1,0 +1,80 @@
+Switching sequence
+==================
+
+The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) applies the sequence to an ideal charge-sharing array and checks every statement below that carries a number.
+
+Array
+-----
+
+Each side holds the binary weights 64, 32, 16, 8, 4, 2 and 1 unit, and two half units. A half unit is two units in series whose middle node is preset to GND while sampling, so it presents half a unit to the top plate. A side therefore presents 128 units to its top plate and is built from 127 + 2 x 2 = 131 units. The macro holds 2 x 131 = 262 units, the count given in section 4 of the paper.
+
+The bottom plates are numbered by weight.
+
+===== ======= ========================
+plate units   presented to the top
+===== ======= ========================
+8     64      64 (MSB)
+7     32      32
+6     16      16
+5     8       8
+4     4       4
+3     2       2
+2     1       1
+1     2       0.5 (half unit)
+0     2       0.5 (half unit)
+===== ======= ========================
+
+Plate i of side p is driven by ctl_p[2i+1] (to VREF) and ctl_p[2i] (to GND), and goes to VCM with both low.
+
+With the top plate floating, a bottom-plate step dV on w presented units moves the top plate by w dV / 128, ignoring the top-plate parasitic. A step of VREF/2 (VREF to VCM or VCM to GND) on plate 7 thus moves its top plate by VREF/8, and the same step on plate i moves it by VREF / 2^(10-i) for i from 2 to 7. On a half unit it moves it by VREF/512, which is 1 LSB of the differential input (1 LSB = 2 VREF / 1024 = 2.344 mV).
+
+Sampling and the first two decisions
+------------------------------------
+
+While sampling, plate 8 of each side is on GND and every other plate is on VREF, and the top plates follow the inputs. Let x be the differential input and |x| its magnitude. The side with the higher input is called the high side below and the other one the low side.
+
+1. The first decision compares the sampled inputs and gives the sign without any switching.
+2. The high side moves plates 7 to 0 from VREF to VCM. Together they present 64 units, so its top plate falls by 64 (VREF/2) / 128 = VREF/4, and the second decision compares |x| with VREF/4.
+
+Above VREF/4 the low side charges plate 8 from GND to VREF, which raises its top plate by VREF/2, so the third decision compares |x| with 3/4 VREF. Below VREF/4 the low side discharges plate 7 from VREF to VCM, lowering its top plate by VREF/8, so the third decision compares |x| with VREF/8. The charge of plate 8 is the only upward move of a conversion.
+
+The extra decision
+------------------
+
+When |x| lies between VREF/4 and 3/4 VREF, the comparison with 3/4 VREF leaves the low side's top plate higher. The low side then moves its plates 7 to 0 from VREF to VCM, a fall of VREF/4, and the fourth decision compares |x| with VREF/2. This is the extra decision cycle of the search. Every other range goes straight on to the binary steps.
+
+Binary steps
+------------
+
+After these steps every plate from 7 down on each side is on VREF or VCM and can fall one level by VREF/2. Each following decision compares |x| with a threshold T. Whichever top plate is higher moves its next plate one level down (VREF to VCM, or VCM to GND), so T moves by the step of that plate toward |x|. The plates are used in order 7, 6, ..., 2, 1, each once and on one side only, and plate 0 never moves after the first two decisions. The search never moves a top plate up after the third decision, which is the monotonic property of section 3 of the paper.
+
+Counting steps in LSB, the thresholds and decisions are:
+
+================== =========================== ============================ =========
+range of abs(x)    thresholds after VREF/4     plates moved                 decisions
+================== =========================== ============================ =========
+below VREF/4       64, then 6 binary steps     7 (low side), then 6 to 1    9
+VREF/4 to 3/4 VREF 384, 256, then 7 steps      8 up, 7 to 0 down, 7 to 1    11
+above 3/4 VREF     384, then 7 binary steps    8 up, then 7 to 1            10
+================== =========================== ============================ =========
+
+A conversion therefore needs 9, 10 or 11 decisions, and the 11 decision cycles of the timing hold the longest path.
+
+Code mapping
+------------
+
+The last decision is made against an odd threshold T (in LSB) with the interval [T - 1, T + 1) left, so the magnitude code is m = T - 1 + d, where d is that decision. The output is offset binary: code = 512 + m for a positive input and 511 - m for a negative one, so the centre of code k is an input of (k - 511.5) LSB.
+
+Gain correction
+---------------
+
+The top-plate parasitic Cp of a side attenuates every DAC step by 128 Cu / (128 Cu + Cp), so the raw code grows by the inverse factor. With Cp near its budget of 18 fF (0.7% of the side at tt), sar_control multiplies the signed code by 1 - 2^-7 about mid-scale and rounds:
+
+  code = floor(511.5 + (raw - 511.5) (1 - 2^-7) + 0.5)
+
+which is exact in integers as floor(((2 raw - 1023) 127 + 1023 x 128 + 128) / 256). Full scale then ends at codes 4 and 1019, and eight codes (67, 194, 321, 448, 575, 702, 829 and 956) are twice as wide as the rest. The factor holds only while Cp stays within about 0.3% of the side (about 8 fF) of 19.8 fF at every corner, which the converter bench checks at the largest inputs (codes 119 and 904).
+
+Switching energy
+----------------
+
+With the top plate floating, moving the bottom plates of a side draws a charge w_i (dV_i - dV_top) through plate i from the reference that the plate now sits on, and the energy taken from VREF and VCM is the sum of that reference's voltage times its charge. Summed over the decisions of a conversion and averaged over the 1024 code centres, the logic bench gives an average switching energy of 2.94 Cu VREF^2 (return of the plates to the sampling state not included). Section 4 of the paper gives 7.8 CVREF^2 for its scheme under its own accounting, which is not stated in the text available to the project. The difference is not resolved here.

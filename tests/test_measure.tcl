@@ -1,0 +1,42 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here testing.tcl]
+source [file join $here .. benches lib measure.tcl]
+
+proc case {name} {
+    set handle [open [file join $::here cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# log reading
+testing::check log_values {measure::read_values [case converter_log_good.txt] {c0_b9 q_vdda}} {c0_b9 1.000000e+00 q_vdda -1.234500e-10}
+testing::fails log_failed_measure {measure::read_values [case converter_log_failed.txt] {c0_b9 vref_strobe}} "*no number for vref_strobe*"
+testing::fails log_garbled {measure::read_values [case converter_log_garbled.txt] {c0_b9}} "*no number for c0_b9*"
+testing::fails log_empty {measure::read_values "" {c0_b9}} "*no number for c0_b9*"
+
+# codes from bit levels, most significant first
+testing::check code_msb {measure::code_from_bits {1 0 0 0 0 0 0 0 0 0}} 512
+testing::check code_lsb {measure::code_from_bits {0 0 0 0 0 0 0 0 0 1}} 1
+testing::check code_119 {measure::code_from_bits {0 0 0 1 1 1 0 1 1 1}} 119
+testing::check code_levels {measure::code_from_bits {0.98 0.01 0 0 0 0 0 0.02 0.97 0.99}} 515
+testing::fails code_undecided {measure::code_from_bits {1 0 0.5 0 0 0 0 0 0 0}} "*neither 0 nor 1*"
+
+# code centres: 1 LSB is 2.34375 mV at VREF 1.2 V
+testing::near centre_119 {measure::code_centre 119 1.2} -0.919921875 1e-9
+testing::near centre_904 {measure::code_centre 904 1.2} 0.919921875 1e-9
+testing::near centre_512 {measure::code_centre 512 1.2} 0.001171875 1e-9
+
+# worst error, picked whichever order the misses come in
+testing::check worst_first {measure::worst_code_error {121 320 513} {119 320 514}} 2
+testing::check worst_last {measure::worst_code_error {119 321 517} {119 320 514}} 3
+testing::check worst_negative {measure::worst_code_error {116 320} {119 321}} 3
+testing::check worst_none {measure::worst_code_error {119 320} {119 320}} 0
+testing::fails worst_short {measure::worst_code_error {119} {119 320}} "*1 codes against 2*"
+
+# power: charge times volts over the window; a supply delivers negative charge in ngspice's sense only at sources
+testing::near power_one {measure::average_power_mw {{1e-9 1.8}} 3e-6} 0.6 1e-9
+testing::near power_two {measure::average_power_mw {{1e-9 1.8} {0.5e-9 1.2}} 3e-6} 0.8 1e-9
+testing::fails power_window {measure::average_power_mw {{1e-9 1.8}} 0} "*empty power window*"
+
+testing::finish
