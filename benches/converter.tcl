@@ -129,7 +129,9 @@ set deck [list "* converter at $corner" \
     ".control" \
     "set num_threads=1" \
     "save v(vdda) v(vref) i(lsupa) i(lref) v(xadc.vcm) [join [lmap bit [concat [bus code 9 0] valid] {string cat v($bit)}] { }] v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)" \
-    "tran 50p $stop" \
+    "* KLU and the usual truncation tolerance for the A devices, with at most 1 ns a step, bring a corner to minutes" \
+    "option klu xtrtol=7" \
+    "tran 1n $stop" \
     ]
 
 # codes and completion at the middle of each output cycle

@@ -9,6 +9,33 @@ Conversion control
 - The converter deck hung in its first nanoseconds with the control logic in d_cosim. The Icarus shim of d_cosim reads only the first 32 bits of a port's value, and the logic had a single 50-bit output port. The outputs were split into ports of at most 32 bits (sar_control_cosim).
 - The first top-level netlist named the logic's driver inputs ctl_p_d9 in its port list and ctl_p9_d at the drivers, which left every driver input floating and the operating point singular. The generator now derives both names from one list.
 
+Sampling switch
+---------------
+
+- At turn-on the bottom-plate and gate pull-downs let go before the gate of the boosting pMOS had discharged, which kicked the bootstrap capacitor's bottom plate and the switch gate to -0.1 to -0.35 V. A third inverter now releases them only after that pMOS has closed.
+- At ff_cold a full-scale rising step put 2.1 V across the switch gate and the top plate for 0.7 ns, because the gate rose in about 1 ns while the 2.5 pF plate lagged. The switch length went to 1 um so that its gate rises over a few ns.
+- With the slower gate, the turn-off and charging devices pushed charge into the floating bottom plate, and the boost fell to 1.19 V at ss_hot. The turn-off device is now a weak keeper (L = 1 um), and the boost is 1.49 V.
+
+DAC
+---
+
+- With its n-well at ground, the middle-node preset pMOS had its drain junction forward biased when a middle node rose to +0.3 V, which leaked 4.35 nA at 125 C. The n-well is on VCM, and the leak is about 8 pA.
+- The pMOS half of a VCM transmission gate stays off at ss (0.6 V of source-gate voltage). The VCM path is a single nfet_01v8_lvt.
+- The settling bench took 10 minutes, because `tran 10p` caps every step at 10 ps. A 1 ns step with a grid of breakpoints over the 20 ns after the transition brought it to 45 s.
+- ngspice-45 ignored the pulse count of a PULSE source and pulsed for the whole run, so the breakpoint grid is a PWL source.
+
+Comparator
+----------
+
+- A StrongARM latch of pfet_01v8 inputs never resolved at ss_cold, where their threshold reaches 0.92 to 1.1 V. The latch uses low-threshold devices.
+- With plain resistor loads the preamplifier output sat at 0.55 to 0.70 V, which put the input pair in triode at a 0.28 V input (gain 1.9 at tt, 0.37 at ss_hot). A 5 uA nfet sink on each output takes part of the current off the load and holds the output near 0.3 V.
+- The offset moved by 0.7 to 1.3 mV over common mode, because the latch offset was divided by a preamplifier gain that rose 16% over that range. A larger latch and a pair length of 0.45 um cut the change to 0.34 mV or less.
+- Sinks of w=2 l=2 gave 0.44 to 0.53 mV of input noise. At w=1 l=4 it is 0.29 to 0.44 mV.
+- The decision bench stopped with a timestep too small on the clock edge at ss_cold with a 10 ps maximum step. It runs with 20 ps.
+- The input steps of the decision bench first landed on the clock edge. They now come 12 ns before it.
+- The input check of the offset bench tripped on about 13 uV of kickback. It allows 20 uV plus 2% of the applied input.
+- At the crossing of ff, 125 C and 1.62 V the bias current and the load resistance both rise, the preamplifier output goes to 0.42 V, and the input pair leaves saturation at 0.28 to 0.30 V of input. The gain falls to 1.5 to 2 and the offset changes by 2 to 4 mV over common mode. Wider sinks cost bandwidth, and a fifth tail unit with smaller loads dropped the gain under 4, so both were reverted. This case is open and listed.
+
 VCM ladder
 ----------
 

@@ -1,0 +1,37 @@
+Design review
+=============
+
+The architecture was reviewed before design by reading and hand analysis, with small charge-balance scripts of the switching sequence and no circuit simulation. The findings below are restated in the project's terms, each with the case that fails, its severity, the fix that was made and what covers it now. A second reading of the plan found two more cases (C1 and C2), which are kept here too.
+
+=== ===================================== ================================================ ================ ===================================================== ================================================================
+id  finding                               failing case                                     severity         fix                                                   covered by
+=== ===================================== ================================================ ================ ===================================================== ================================================================
+R1  half-unit middle nodes go below       After sampling a middle node sits at 0 V, then   blocker          Preset pMOS in its own n-well (on VCM) with its gate  converter bench (middle_node_min_v at every corner); dac_settling
+    ground                                falls to -0.45 V at the first transition and                      pumped to about -VDD while preset is high; the        (mid_min_v). The leak was checked by hand at ss_hot (0.02 fC over
+                                          -0.9 V when a half unit goes to GND. An nMOS                      preset stays at GND.                                  a conversion); no committed bench covers the leak itself.
+                                          preset then conducts and leaks charge off the
+                                          array.
+R2  VCM decoupling too small for the      64 Cu x 0.3 V pushed into 150 pF gives 2.5 mV    blocker          400 pF of stacked MIM on VCM, settled value taken     dac_settling (vcm_kick_mv, error_12ns_lsb) at tt and ss_hot;
+    first transition                      on VCM, half of it on the higher top plate.                       after VCM has recovered.                              converter bench (vcm_kick_mv on code 639).
+R3  top-plate parasitic far above 7.6 fF  The comparator input alone is about 13.5 fF,     blocker          Fixed gain correction of 1 - 2^-7 in sar_control,     converter bench at codes 119 and 904 at every corner;
+                                          so the gain error reaches 3.3 LSB at 0.92 V.                      derived in the switching page.                        dac_settling (top_cap_ff, charge over swing).
+R4  VREF rings through the bond wire      The half-VREF step leaves 26% of its dip at the  major            220 pF of VREF decoupling in the dac, half of it      converter bench (vref_strobe_error_lsb on code 320).
+                                          next strobe, 0.42 LSB with 50 pF.                                 behind about 6 ohm.
+R5  comparator common-mode range          After the sign decision the common mode lies     major            Range 0.28 to 0.78 V, pfet_01v8_lvt pair in its own   comparator bench at 0.30, 0.60 and 0.78 V (ss_cold row, all
+                                          between 0.30 and 0.75 V, and a pMOS pair cannot                   n-well, nfet sinks that hold the preamplifier output  corners run); comparator_offset over 0.30 to 0.75 V.
+                                          reach 0.95 V at ss_cold.                                          near 0.3 V. The nMOS fallback pair was not needed.
+R6  1 mV trim step below one res_high_po  12 uA needs 83 ohm segments, under the smallest  minor            Each fine segment is two 5.73 x 1.66 um devices in    vcm_trim (trim_step_mv beside the chosen code, error_pct,
+                                          device with its heads.                                            parallel.                                             untrimmed_error_mv) on 40 samples at tt.
+R7  phase-margin rule too loose           A unity-gain frequency at the second pole gives  minor now,       Unity-gain frequency at most 0.6 gm2/(2 pi CL), gm2   vcm_buffer_loop at every corner (phase_margin_deg, judged;
+                                          about 33 degrees with the zero and the mirror    major for a      of 2.09 mS at ss_hot into 400 pF.                     phase_margin_2x_deg with twice the decoupling, printed).
+                                          pole.                                            second channel
+C1  comparator offset that changes with   The last decisions fall at common modes from     major            Offset bench with mismatch at 0.30, 0.45, 0.60 and    comparator_offset_shift, the project's own row (0.6 mV, five
+    common mode is never simulated with   0.30 to 0.75 V. Without mismatch the offset is                    0.75 V. The model is to take the measured offset      seeds at tt and ss_cold). The model's term waits for the model.
+    mismatch                              zero by symmetry, so a change of offset that                      against common mode once it exists.
+                                          puts steps in the transfer curve is never seen.
+C2  the start-up row passes when the      A bias left in its zero-current state settles    major            vcm_startup prints no ready_us unless the settled     vcm_startup at every corner, and the planted fault
+    buffer never starts                   VCM near 0 V and is within 0.6 mV of that at                      VCM lies within 15.5 mV of VREF/2 and the bias        bias_never_starts (start-up device left out), which must fail it.
+                                          once, so ready_us meets its limit.                                current lies between 2.5 and 10 uA.
+=== ===================================== ================================================ ================ ===================================================== ================================================================
+
+The six DC inputs of the converter bench reach these cases: codes 119 and 904 (the largest inputs, gain), 896 (the 0.75 V decision), 639 (the quarter-VREF decision after the VCM kick), 320 (the 11-decision path and VREF) and 514 (middle nodes near mid-scale).
