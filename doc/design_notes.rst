@@ -51,3 +51,14 @@ VCM buffer
 - The second-stage gm was 1.96 mS at ss_hot, under the 2 mS that the phase margin needs into 400 pF. The output current mirror went from 26 to 28 reference units (2.09 mS).
 - The loop and start-up benches took 35 s and 57 s. One loop copy switched between the 1x and 2x decoupling, and a 50 ns step over 40 us, brought them to 13 s each.
 - Vectors of the operating point were lost after the .ac runs of the loop bench. The bench now names its plots.
+
+Open cases
+----------
+
+- At ff_cold the sampling switch's gate dips to -0.17 V for at most 0.14 ns at turn-on (2.15 V from vdda), and a node of the bootstrap overshoots VDD for at most 0.04 ns at turn-off. Track, hold and the full-scale step stay within VDD.
+- While preset is high the preset pMOS gate stands 2.2 V (ss) to 2.5 V (ff_cold) from its n-well. The channel is inverted then, so the oxide sees at most 1.9 V.
+- vdda has no on-chip decoupling, and through the bond wire it rings to about 2.06 V at ff. Decoupling at the top level is to be added.
+- After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
+- While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
+- The comparator input is 16 to 17 fF at tt against the 13.5 fF of the top-plate budget, and its preamplifier bandwidth is 190 to 290 MHz against about 300 MHz. The measured top-plate parasitic of a side is still 14.4 to 17.4 fF over the corners (dac_settling, top_cap_ff).
+- The average switching energy from the logic bench (2.94 Cu VREF^2) does not match the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text.

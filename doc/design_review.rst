@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reading and hand analysis, with small charge-balance scripts of the switching sequence and no circuit simulation. The findings below are restated in the project's terms, each with the case that fails, its severity, the fix that was made and what covers it now. A second reading of the plan found two more cases (C1 and C2), which are kept here too.
+The architecture was reviewed before design by reading and hand analysis, with small charge-balance scripts of the switching sequence and no circuit simulation. The findings below are restated in the project's terms, each with the case that fails, its severity, the fix that was made and what covers it now. A second reading of the architecture found two more cases (C1 and C2), which are kept here too.
 
 === ===================================== ================================================ ================ ===================================================== ================================================================
 id  finding                               failing case                                     severity         fix                                                   covered by

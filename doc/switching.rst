@@ -1,7 +1,7 @@
 Switching sequence
 ==================
 
-The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) applies the sequence to an ideal charge-sharing array and checks every statement below that carries a number.
+The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) applies the sequence to an ideal charge-sharing array. It checks the codes, the number of decisions and the single upward move stated below, and it computes the switching energy.
 
 Array
 -----
@@ -31,22 +31,22 @@ With the top plate floating, a bottom-plate step dV on w presented units moves t
 Sampling and the first two decisions
 ------------------------------------
 
-While sampling, plate 8 of each side is on GND and every other plate is on VREF, and the top plates follow the inputs. Let x be the differential input and |x| its magnitude. The side with the higher input is called the high side below and the other one the low side.
+While sampling, plate 8 of each side is on GND and every other plate is on VREF, and the top plates follow the inputs. Let x be the differential input and abs(x) its magnitude. The side with the higher input is called the high side below and the other one the low side.
 
 1. The first decision compares the sampled inputs and gives the sign without any switching.
-2. The high side moves plates 7 to 0 from VREF to VCM. Together they present 64 units, so its top plate falls by 64 (VREF/2) / 128 = VREF/4, and the second decision compares |x| with VREF/4.
+2. The high side moves plates 7 to 0 from VREF to VCM. Together they present 64 units, so its top plate falls by 64 (VREF/2) / 128 = VREF/4, and the second decision compares abs(x) with VREF/4.
 
-Above VREF/4 the low side charges plate 8 from GND to VREF, which raises its top plate by VREF/2, so the third decision compares |x| with 3/4 VREF. Below VREF/4 the low side discharges plate 7 from VREF to VCM, lowering its top plate by VREF/8, so the third decision compares |x| with VREF/8. The charge of plate 8 is the only upward move of a conversion.
+Above VREF/4 the low side charges plate 8 from GND to VREF, which raises its top plate by VREF/2, so the third decision compares abs(x) with 3/4 VREF. Below VREF/4 the low side discharges plate 7 from VREF to VCM, lowering its top plate by VREF/8, so the third decision compares abs(x) with VREF/8. The charge of plate 8 is the only upward move of a conversion.
 
 The extra decision
 ------------------
 
-When |x| lies between VREF/4 and 3/4 VREF, the comparison with 3/4 VREF leaves the low side's top plate higher. The low side then moves its plates 7 to 0 from VREF to VCM, a fall of VREF/4, and the fourth decision compares |x| with VREF/2. This is the extra decision cycle of the search. Every other range goes straight on to the binary steps.
+When abs(x) lies between VREF/4 and 3/4 VREF, the comparison with 3/4 VREF leaves the low side's top plate higher. The low side then moves its plates 7 to 0 from VREF to VCM, a fall of VREF/4, and the fourth decision compares abs(x) with VREF/2. This is the extra decision cycle of the search. Every other range goes straight on to the binary steps.
 
 Binary steps
 ------------
 
-After these steps every plate from 7 down on each side is on VREF or VCM and can fall one level by VREF/2. Each following decision compares |x| with a threshold T. Whichever top plate is higher moves its next plate one level down (VREF to VCM, or VCM to GND), so T moves by the step of that plate toward |x|. The plates are used in order 7, 6, ..., 2, 1, each once and on one side only, and plate 0 never moves after the first two decisions. The search never moves a top plate up after the third decision, which is the monotonic property of section 3 of the paper.
+After these steps every plate from 7 down on each side is on VREF or VCM and can fall one level by VREF/2. Each following decision compares abs(x) with a threshold T. Whichever top plate is higher moves its next plate one level down (VREF to VCM, or VCM to GND), so T moves by the step of that plate toward abs(x). The plates are used in order 7, 6, ..., 2, 1, each once and on one side only, and plate 0 never moves after the first two decisions. The search never moves a top plate up after the third decision, which is the monotonic property of section 3 of the paper.
 
 Counting steps in LSB, the thresholds and decisions are:
 

@@ -23,17 +23,18 @@ Every figure below comes from the schematic (hand-written SPICE with junction ar
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| converter code error, six DC inputs | 2 LSB | 0 | RESULT_SS_HOT | RESULT_SS_COLD | RESULT_FF_COLD | converter |
-| analog power while converting | 1.2 mW (design sum 0.6) | 0.347 mW | | | | converter |
+| converter code error, six DC inputs | 2 LSB | 0 | 1 | 1 | 0 | converter |
+| analog power while converting | 1.2 mW at tt (design sum 0.6) | 0.347 mW | 0.321 mW | 0.232 mW | 0.399 mW | converter |
 | comparator decision on 1 mV | 5 ns at ss_cold | 0.664 ns | 1.010 ns | 1.018 ns | 0.432 ns | comparator |
-| comparator offset change over common mode | 0.6 mV (own row) | 0.25 mV worst of 6 seeds | | 0.28 mV worst of 5 seeds | | comparator_offset |
+| comparator offset change over common mode | 0.6 mV (project's own row) | 0.25 mV, worst of 5 seeds | | 0.28 mV, worst of 5 seeds | | comparator_offset |
 | DAC settling to 0.5 LSB after the first transition | 12 ns at ss_hot | 0.77 ns | 1.34 ns | 1.39 ns | 0.45 ns | dac_settling |
-| VCM after trim, worst sample | 0.1 % | 0.026 % (2 seeds) | | | | vcm_trim |
+| VCM after trim, worst of 40 seeds | 0.1 % | 0.083 % | | | | vcm_trim |
+| VCM before trim (mid code), sigma of 40 seeds | reported | 1.65 mV | | | | vcm_trim |
 | VCM buffer phase margin | 50 deg | 69.1 | 67.0 | 68.7 | 69.0 | vcm_buffer_loop |
 | VCM start-up from a supply ramp | 20 us | 2.22 us | 3.22 us | 6.00 us | 1.57 us | vcm_startup |
 | conversion control, failed checks over 1536 conversions | 0 | 0 | | | | logic (Icarus) |
 
-Figures that no row judges, from the same runs: VREF at the strobe after the half-VREF step moves by 0.0004 LSB, the VCM kick during the code-639 conversion is 1.89 mV, and the lowest middle node reaches -1.19 V (converter, tt). The average switching energy of the sequence is 2.94 Cu VREF^2 (logic bench, ideal array). What is not met or not built is listed in signoff/pending, which CI prints.
+The converter coded 119, 320, 514, 639, 896 and 904 exactly at tt and ff_cold; at ss_cold it gave 120, 321, 514, 639, 895 and 903, and at ss_hot 118, 320, 514, 639, 896 and 905. Figures that no row judges, from the same runs: VREF at the strobe after the half-VREF step moves by at most 0.001 LSB, the VCM kick during the code-639 conversion is 1.81 to 1.95 mV, and the lowest middle node reaches -1.08 to -1.28 V. The average switching energy of the sequence is 2.94 Cu VREF^2 (logic bench, ideal array). What is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 
