@@ -61,5 +61,5 @@ Open cases
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
 - The comparator input is 16 to 17 fF at tt against the 13.5 fF of the top-plate budget, and its preamplifier bandwidth is 190 to 290 MHz against about 300 MHz. The measured top-plate parasitic of a side is still 14.4 to 17.4 fF over the corners (dac_settling, top_cap_ff).
-- The dac_settling bench notes that one of its operating points converged only through ngspice's transient fallback, so a node may start unsettled. The figures were read from its waveforms, which settle before the transition.
+- At ss_hot the operating point of the dac_settling bench converged only through ngspice's transient fallback, so a node may start unsettled. The cause has not been examined yet.
 - The average switching energy from the logic bench (2.94 Cu VREF^2) does not match the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text.
