@@ -62,4 +62,5 @@ Open cases
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
 - The comparator input is 16 to 17 fF at tt against the 13.5 fF of the top-plate budget, and its preamplifier bandwidth is 190 to 290 MHz against about 300 MHz. The measured top-plate parasitic of a side is still 14.4 to 17.4 fF over the corners (dac_settling, top_cap_ff).
 - At ss_hot the operating point of the dac_settling bench converged only through ngspice's transient fallback, so a node may start unsettled. The cause has not been examined yet.
+- The converter bench steps at most 1 ns with the usual truncation tolerance (xtrtol=7). Its 1-LSB code errors at ss_cold and ss_hot have not been compared with a run at a finer step.
 - The average switching energy from the logic bench (2.94 Cu VREF^2) does not match the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text.
