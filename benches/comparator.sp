@@ -47,7 +47,8 @@ rdac_n dac_n top_n {rdac} noisy=0
 ctop_p top_p 0 {ctop}
 ctop_n top_n 0 {ctop}
 
-xdut top_p top_n clk_cmp vbias outp outn vdda 0 comparator
+* joined for the whole run, as after sampling
+xdut top_p top_n clk_cmp 0 vcm vbias outp outn vdda 0 comparator
 
 * logic loads
 xload_p outp 0 0 vddd vddd logic_p sky130_fd_sc_hd__buf_2

@@ -34,7 +34,9 @@ rdac_n dac_n top_n {rdac}
 ctop_p top_p 0 {ctop}
 ctop_n top_n 0 {ctop}
 
-xdut top_p top_n clk_cmp vbias outp outn vdda 0 comparator
+* joined for the whole run, as after sampling
+vcm_hold vcm 0 0.6
+xdut top_p top_n clk_cmp 0 vcm vbias outp outn vdda 0 comparator
 
 * logic loads
 xload_p outp 0 0 vddd vddd logic_p sky130_fd_sc_hd__buf_2

@@ -64,7 +64,7 @@ xdrv_ctl_p1 move_d 0 0 vddd vddd ctl_p1 sky130_fd_sc_hd__buf_2
 xsample_p inp top_p sample vdda 0 bootstrap_switch
 xsample_n inn top_n sample vdda 0 bootstrap_switch
 xdac top_p top_n ctl_low ctl_high ctl_p15 ctl_low ctl_p13 ctl_low ctl_p11 ctl_low ctl_p9 ctl_low ctl_p7 ctl_low ctl_p5 ctl_low ctl_p3 ctl_low ctl_p1 ctl_low ctl_low ctl_high ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low preset vref vcm vdda 0 dac
-xcmp top_p top_n clk_cmp vbias outp outn vdda 0 comparator
+xcmp top_p top_n clk_cmp sample vcm vbias outp outn vdda 0 comparator
 cw_route_p top_p 0 2f
 cw_route_n top_n 0 2f
 
@@ -80,8 +80,14 @@ rcap_in cap_in_source cap_in 100
 vcap_ref cap_ref_source 0 0.6
 rcap_ref cap_ref_source cap_ref 100
 xcap_sample cap_in cap_top ctl_low vdda 0 bootstrap_switch
-xcap_array cap_top cap_top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cap_mid_p1 cap_mid_p0 cap_mid_n1 cap_mid_n0 dac_array
-xcap_cmp cap_top cap_ref ctl_low vbias cap_outp cap_outn vdda 0 comparator
+xcap_array cap_top cap_top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cap_mid_p1 cap_mid_p0 cap_mid_n1 cap_mid_n0 0 dac_array
+* DC paths for the copy's other top plate and middle nodes. At 1 Gohm their time constants are tens of us, so the 10 ns sweep sees capacitors alone.
+rcap_top_n cap_top_n 0 1g
+rcap_mid_p1 cap_mid_p1 0 1g
+rcap_mid_p0 cap_mid_p0 0 1g
+rcap_mid_n1 cap_mid_n1 0 1g
+rcap_mid_n0 cap_mid_n0 0 1g
+xcap_cmp cap_top cap_ref ctl_low ctl_low vcm vbias cap_outp cap_outn vdda 0 comparator
 cw_route_cap cap_top 0 2f
 
 .control

@@ -1,4 +1,19 @@
-.subckt comparator inp inn clk_cmp vbias outp outn vdda vssa
+.subckt comparator inp inn clk_cmp sample vcm vbias outp outn vdda vssa
+
+* input switches
+* The pair is cut from the top plates and held at vcm while sampling, then joined to
+* them after the sampling switches have opened, so its capacitance scales the sampled
+* input and every dac step alike.
+xsmpn sample_b sample vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xsmpp sample_b sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xsmdn sample_d sample_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xsmdp sample_d sample_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xjoinnp inp sample_b gate_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 kohm at mid range, 25 ps into the pair
+xjoinpp inp sample_d gate_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the top of the 0 to 1.2 v range
+xjoinnn inn sample_b gate_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xjoinnp
+xjoinpn inn sample_d gate_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xjoinpp
+xholdp gate_p sample vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a full cycle to settle
+xholdn gate_n sample vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xholdp
 
 * preamplifier tail
 xtail0 tail vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 5 ua at tt
@@ -9,8 +24,8 @@ xtail3 tail vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 * input pair
 * The pair sits in its own n-well on the tail, so that no body effect eats the
 * headroom at a 0.78 V common mode.
-xinp pre_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion, l for flat gain over common mode
-xinn pre_p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinp
+xinp pre_n gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion, l for flat gain over common mode
+xinn pre_p gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinp
 
 * load current sinks
 * The sinks take part of the pair current off the loads, which holds the output
@@ -62,8 +77,8 @@ xnma outn clear_b mid_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xnmb mid_n outp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xnnb
 
 * wire loads
-cw_inp inp vssa 1f
-cw_inn inn vssa 1f
+cw_inp gate_p vssa 1f
+cw_inn gate_n vssa 1f
 cw_pre_p pre_p vssa 1f
 cw_pre_n pre_n vssa 1f
 cw_outp outp vssa 1f

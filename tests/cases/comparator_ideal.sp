@@ -1,5 +1,5 @@
 .param low_offset=2.1m high_offset=-1.3m swapped=0
-.subckt comparator inp inn clk_cmp vbias outp outn vdda vssa
+.subckt comparator inp inn clk_cmp sample vcm vbias outp outn vdda vssa
 * Known answer for the comparator benches. The offset is low_offset below a
 * 0.5 V common mode and high_offset above it, a decision reaches half supply
 * 1.6 ns after the clock does, and the preamplifier nodes have a gain of 2.5 and
