@@ -38,6 +38,7 @@ set netlist [need SIGNOFF_NETLIST]
 set vref [need SIGNOFF_VREF]
 set vddd [need SIGNOFF_VDDD]
 set corner [need SIGNOFF_CORNER]
+set vdd [need SIGNOFF_VDD]
 
 set period 31.25e-9
 set first_edge 50e-9
@@ -163,6 +164,19 @@ lappend deck "meas tran vcm_before find v(xadc.vcm) at=[expr {$fourth + 3.4 * $p
     "meas tran vcm_low min v(xadc.vcm) from=[expr {$fourth + 3.5 * $period}] to=[expr {$fourth + 14 * $period}]"
 lappend names vref_before vref_strobe vcm_before vcm_high vcm_low
 
+# VCM at the operating point and at the start of each conversion
+lappend deck "meas tran vcm_idle find v(xadc.vcm) at=0"
+lappend names vcm_idle
+for {set i 0} {$i < [llength $codes]} {incr i} {
+    lappend deck "meas tran vcm_start$i find v(xadc.vcm) at=[start_of $i]"
+    lappend names vcm_start$i
+}
+
+# supply extremes at the pin side of the decoupling
+lappend deck "meas tran vdda_high max v(vdda) from=$from to=$to" \
+    "meas tran vdda_low min v(vdda) from=$from to=$to"
+lappend names vdda_high vdda_low
+
 # lowest middle node over all conversions
 foreach node {mid_p1 mid_p0 mid_n1 mid_n0} {
     lappend deck "meas tran low_$node min v(xadc.xdac.$node) from=$from to=$to"
@@ -177,6 +191,7 @@ close $handle
 
 set log [file join $folder converter.log]
 cd $folder
+set began [clock seconds]
 if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
     puts stderr "converter: ngspice failed: [string range $message 0 300]; see $log"
     exit 1
@@ -211,10 +226,15 @@ for {set i 0} {$i < [llength $codes]} {incr i} {
     lappend found $code
 }
 
+puts "converter: ngspice took [expr {[clock seconds] - $began}] s at $corner"
 foreach code $found want $codes {
     puts "code_for_$want = $code"
 }
 puts "code_error_lsb = [measure::worst_code_error $found $codes]"
+set line [measure::line_fit $found $codes]
+foreach name {offset_lsb gain_error_lsb fit_error_lsb} {
+    puts "$name = [format %.3f [dict get $line $name]]"
+}
 set power [measure::average_power_mw [list \
     [list [dict get $values q_vdda] [dict get $values v_vdda]] \
     [list [dict get $values q_vref] [dict get $values v_vref]]] [expr {$to - $from}]]
@@ -223,4 +243,10 @@ set lsb [expr {2.0 * $vref / 1024}]
 puts "vref_strobe_error_lsb = [format %.4f [expr {([dict get $values vref_strobe] - [dict get $values vref_before]) / $lsb}]]"
 set kick [expr {max([dict get $values vcm_high] - [dict get $values vcm_before], [dict get $values vcm_before] - [dict get $values vcm_low])}]
 puts "vcm_kick_mv = [format %.4f [expr {1e3 * $kick}]]"
+set carry [tcl::mathfunc::max {*}[lmap i [lsearch -all $codes *] {expr {abs([dict get $values vcm_start$i] - [dict get $values vcm_idle])}}]]
+puts "vcm_carry_mv = [format %.4f [expr {1e3 * $carry}]]"
+# a peak under the setting is no overshoot
+puts "vdda_peak_v = [format %.5f [dict get $values vdda_high]]"
+puts "vdda_overshoot_mv = [format %.2f [expr {max(0.0, 1e3 * ([dict get $values vdda_high] - $vdd))}]]"
+puts "vdda_dip_mv = [format %.2f [expr {1e3 * ($vdd - [dict get $values vdda_low])}]]"
 puts "middle_node_min_v = [format %.4f [tcl::mathfunc::min {*}[lmap node {mid_p1 mid_p0 mid_n1 mid_n0} {dict get $values low_$node}]]]"

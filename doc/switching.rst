@@ -1,7 +1,7 @@
 Switching sequence
 ==================
 
-The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) applies the sequence to an ideal charge-sharing array. It checks the codes, the number of decisions and the single upward move stated below, and it computes the switching energy.
+The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the gain error, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) applies the sequence to an ideal charge-sharing array. It checks the codes, the number of decisions and the single upward move stated below, and it computes the switching energy.
 
 Array
 -----
@@ -65,14 +65,20 @@ Code mapping
 
 The last decision is made against an odd threshold T (in LSB) with the interval [T - 1, T + 1) left, so the magnitude code is m = T - 1 + d, where d is that decision. The output is offset binary: code = 512 + m for a positive input and 511 - m for a negative one, so the centre of code k is an input of (k - 511.5) LSB.
 
-Gain correction
----------------
+Gain error
+----------
 
-The top-plate parasitic Cp of a side attenuates every DAC step by 128 Cu / (128 Cu + Cp), so the raw code grows by the inverse factor. With Cp near its budget of 18 fF (0.7% of the side at tt), sar_control multiplies the signed code by 1 - 2^-7 about mid-scale and rounds:
+The output is the code of the search itself, with all 1024 codes in use. No digital rescale follows, because rounding a rescaled code quantizes it a second time.
 
-  code = floor(511.5 + (raw - 511.5) (1 - 2^-7) + 0.5)
+The gain of the transfer is set by the capacitance on each top plate. Let Cs be the 128 presented units of a side, Ca the parasitic that stays on the array side of the comparator's input switches (switch junctions, the bootstrap switch's drain and the top-plate routes), and Cc the comparator's input. While sampling, Cs and Ca follow the input vin, and Cc is held at VCM by the comparator's own switches. When sampling ends the comparator is joined to the top plate, and charge conservation gives
 
-which is exact in integers as floor(((2 raw - 1023) 127 + 1023 x 128 + 128) / 256). Full scale then ends at codes 4 and 1019, and eight codes (67, 194, 321, 448, 575, 702, 829 and 956) are twice as wide as the rest. The factor holds only while Cp stays within about 0.3% of the side (about 8 fF) of 19.8 fF at every corner, which the converter bench checks at the largest inputs (codes 119 and 904).
+  Vtop = ((Cs + Ca) vin + Cc VCM + Cs dVb) / (Cs + Ca + Cc)
+
+for a later bottom-plate step dVb presented by the whole side. The sampled input enters with (Cs + Ca) and every DAC step with Cs, over the same total, so Cc cancels and the search finds
+
+  vin = (Cs / (Cs + Ca)) DAC,   code gain = 1 + Ca / Cs.
+
+The gain error at full scale (512 LSB from mid-scale) is therefore 512 Ca / Cs LSB. With Cs = 128 x 19.8 fF = 2.53 pF and the 6 fF budget of Ca it is 1.21 LSB, or 0.93 LSB at the largest DC input (0.92 V, 392.5 LSB). At the cap-low corner Cs falls and the error rises in proportion. Without the input switches Ca would include Cc (16 to 17 fF), and the error would be 4.5 LSB at full scale. The converter bench prints the measured figure as gain_error_lsb, from a least-squares line through its six codes, with the offset of that line as offset_lsb and the worst code off it as fit_error_lsb.
 
 Switching energy
 ----------------

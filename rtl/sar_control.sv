@@ -58,17 +58,8 @@ module sar_control (
     return 10'd1 << (index - 3'd1);
   endfunction
 
-  // gain correction by 1 - 2^-7 about mid-scale, rounded
-  function automatic logic [9:0] corrected(input logic [9:0] raw);
-    logic signed [11:0] doubled;
-    logic signed [19:0] scaled;
-    doubled = $signed({2'b00, raw} << 1) - 12'sd1023;
-    scaled  = doubled * 20'sd127 + 20'sd130944 + 20'sd128;
-    return scaled[17:8];
-  endfunction
-
-  logic [9:0] raw_code;
-  assign raw_code = sign ? {1'b1, magnitude} : {1'b0, ~magnitude};
+  logic [9:0] search_code;
+  assign search_code = sign ? {1'b1, magnitude} : {1'b0, ~magnitude};
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -102,7 +93,7 @@ module sar_control (
       end
 
       if (cycle == OUTPUT_CYCLE) begin
-        code       <= corrected(raw_code);
+        code       <= search_code;
         valid      <= 1'b1;
         preset     <= 1'b1;
         cmp_en     <= 1'b0;

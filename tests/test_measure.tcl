@@ -39,4 +39,28 @@ testing::near power_one {measure::average_power_mw {{1e-9 1.8}} 3e-6} 0.6 1e-9
 testing::near power_two {measure::average_power_mw {{1e-9 1.8} {0.5e-9 1.2}} 3e-6} 0.8 1e-9
 testing::fails power_window {measure::average_power_mw {{1e-9 1.8}} 0} "*empty power window*"
 
+# straight line through the codes
+set ideal {119 320 514 639 896 904}
+proc shifted {codes offset gain} {
+    lmap code $codes {expr {511.5 + $offset + ($code - 511.5) * (1 + $gain / 512.0)}}
+}
+testing::near fit_offset {dict get [measure::line_fit [shifted $ideal 3 0] $ideal] offset_lsb} 3 1e-9
+testing::near fit_offset_negative {dict get [measure::line_fit [shifted $ideal -3 0] $ideal] offset_lsb} -3 1e-9
+testing::near fit_gain {dict get [measure::line_fit [shifted $ideal 0 2] $ideal] gain_error_lsb} 2 1e-9
+testing::near fit_gain_negative {dict get [measure::line_fit [shifted $ideal 1 -1.5] $ideal] gain_error_lsb} -1.5 1e-9
+testing::near fit_gain_offset {dict get [measure::line_fit [shifted $ideal 1 -1.5] $ideal] offset_lsb} 1 1e-9
+testing::near fit_straight {dict get [measure::line_fit [shifted $ideal 2 4] $ideal] fit_error_lsb} 0 1e-9
+testing::near fit_exact {dict get [measure::line_fit $ideal $ideal] gain_error_lsb} 0 1e-9
+# misses of +2 at 300 and -1 at 700 leave 1.5 off the line at 300, in either order and either sign
+set spread {100 300 500 700 900}
+testing::near fit_worst_first {dict get [measure::line_fit {100 302 500 699 900} $spread] fit_error_lsb} 1.5 1e-9
+testing::near fit_worst_last {dict get [measure::line_fit {100 299 500 702 900} $spread] fit_error_lsb} 1.5 1e-9
+testing::near fit_worst_negative {dict get [measure::line_fit {100 298 500 701 900} $spread] fit_error_lsb} 1.5 1e-9
+testing::near fit_centre {dict get [measure::line_fit {100 300 502 700 900} $spread] fit_error_lsb} 1.6 1e-9
+testing::near fit_two_points {dict get [measure::line_fit {100 902} {100 900}] gain_error_lsb} [expr {512 * 2.0 / 800}] 1e-9
+testing::fails fit_short {measure::line_fit {119} {119}} "*a line needs two or more*"
+testing::fails fit_unequal {measure::line_fit {119 320} {119 320 514}} "*2 codes against 3*"
+testing::fails fit_garbled {measure::line_fit {119 3x0 514} {119 320 514}} "*'3x0' is not a number*"
+testing::fails fit_flat {measure::line_fit {119 120} {320 320}} "*no line*"
+
 testing::finish

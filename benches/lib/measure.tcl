@@ -75,3 +75,38 @@ proc measure::average_power_mw {supplies window} {
     }
     return [expr {1e3 * $energy / $window}]
 }
+
+# least-squares line through codes against the ideal codes, with the offset at zero input,
+# the gain error at full scale (512 LSB from mid-scale) and the worst code off the line, all in LSB
+proc measure::line_fit {codes expected} {
+    set count [llength $codes]
+    if {$count != [llength $expected] || $count < 2} {
+        error "measure: $count codes against [llength $expected] expected, a line needs two or more"
+    }
+    foreach value [concat $codes $expected] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$expected] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$codes] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach y $codes x $expected {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "measure: every expected code is the same, no line"
+    }
+    set slope [expr {$sxy / $sxx}]
+    set intercept [expr {$mean_y - $slope * $mean_x}]
+    set worst 0.0
+    foreach y $codes x $expected {
+        set worst [expr {max($worst, abs($y - $intercept - $slope * $x))}]
+    }
+    return [dict create \
+        offset_lsb [expr {$intercept + $slope * 511.5 - 511.5}] \
+        gain_error_lsb [expr {($slope - 1.0) * 512}] \
+        fit_error_lsb $worst]
+}

@@ -101,10 +101,6 @@ module tb_sar_control;
     return (k < 0) ? 0 : (k > 1023) ? 1023 : k;
   endfunction
 
-  function automatic int expected_code(input int raw);
-    return $floor(511.5 + (raw - 511.5) * 127.0 / 128.0 + 0.5);
-  endfunction
-
   function automatic int expected_decisions(input real vin);
     real magnitude = (vin < 0.0) ? -vin : vin;
     if (magnitude < VREF / 4.0) return 9;
@@ -113,16 +109,16 @@ module tb_sar_control;
   endfunction
 
   task automatic convert(input real vin);
-    int raw;
+    int expected;
     vin_p = VREF / 2.0 + vin / 2.0;
     vin_n = VREF / 2.0 - vin / 2.0;
     moves_up = 0;
     energy = 0.0;
     @(posedge valid);
-    raw = ideal_code(vin);
+    expected = ideal_code(vin);
     checked++;
-    if (code !== 10'(expected_code(raw))) begin
-      $display("FAIL vin %0.6f V: code %0d, expected %0d (raw %0d)", vin, code, expected_code(raw), raw);
+    if (code !== 10'(expected)) begin
+      $display("FAIL vin %0.6f V: code %0d, expected %0d", vin, code, expected);
       failures++;
     end
     if (decisions != expected_decisions(vin)) begin
