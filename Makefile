@@ -1,12 +1,13 @@
 BUILD := build
+PDK_ROOT ?= /opt/pdk
 IVERILOG := iverilog -g2012
 
 RTL := rtl/sar_control.sv
 GENERATED := cells/dac_array.sp cells/sar_adc.sp
 
-.PHONY: all cosim netlists logic-bench test clean
+.PHONY: all cosim netlists layout layout-plot logic-bench test clean
 
-all: cosim netlists
+all: cosim netlists layout
 
 cosim: $(BUILD)/sar_control_cosim.vvp
 
@@ -24,6 +25,15 @@ netlists:
 	cmp $(BUILD)/vcm_ladder.sp cells/vcm_ladder.sp
 	tclsh scripts/gen_sar_adc.tcl $(BUILD)/sar_adc.sp
 	cmp $(BUILD)/sar_adc.sp cells/sar_adc.sp
+
+# magic exits 0 when its script fails, so the gds must be new
+layout: | $(BUILD)
+	rm -f $(BUILD)/layout/dac_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/draw_dac_array.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	test -s $(BUILD)/layout/dac_array.gds || { grep -i error $(BUILD)/layout.log; false; }
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/dac_array.gds dac_array doc/dac_array.png 1000
 
 logic-bench: $(BUILD)/tb_sar_control.vvp
 	vvp -n $< | tee $(BUILD)/logic_bench.log | grep -v '^\$$finish\|finish called'

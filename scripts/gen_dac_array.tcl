@@ -3,10 +3,8 @@
 set unit "sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
 set weights {8 64 7 32 6 16 5 8 4 4 3 2 2 1}
 
-# met3 bus estimate, fF per um, and bus length per unit and per trunk
-set bus_ff_per_um 0.04
-set bus_um_per_unit 4
-set bus_trunk_um 20
+# dummy units of the drawn array, both plates on vssa
+set dummies 93
 
 set ports {top_p top_n}
 foreach side {p n} {
@@ -36,17 +34,12 @@ foreach side {p n} {
         puts "x${side}${plate}_top $top $mid $unit"
         puts "x${side}${plate}_bot $mid bot_$side$plate $unit"
     }
+}
 
-    puts ""
-    puts "* side $side wire loads"
-    puts "cw_top_$side $top vssa 2.5f"
-    foreach {plate count} [concat $weights {1 2 0 2}] {
-        set length [expr {$bus_trunk_um + $bus_um_per_unit * $count}]
-        puts [format "cw_bot_%s%d bot_%s%d vssa %.1ff" $side $plate $side $plate [expr {$bus_ff_per_um * $length}]]
-    }
-    foreach plate {1 0} {
-        puts "cw_mid_$side$plate mid_$side$plate vssa 0.3f"
-    }
+puts ""
+puts "* dummies"
+for {set i 0} {$i < $dummies} {incr i} {
+    puts [format "xdummy_%02d vssa vssa %s" $i $unit]
 }
 
 puts ".ends dac_array"
