@@ -79,12 +79,16 @@ xsw_n1 ctl_n3 ctl_n2 vref vcm bot_n1 vdda vssa dac_switch units=0.5
 xsw_n0 ctl_n1 ctl_n0 vref vcm bot_n0 vdda vssa dac_switch units=0.5
 
 * middle-node preset
-* The preset pMOS sits in its own n-well on vcm, and its gate is pumped to about -vdd while preset is high. Between presets the gate rests near ground, so the pMOS stays off and its drain junction stays reverse biased over the -0.9 to +0.3 V swing of the middle nodes.
+* The preset pMOS sits in its own n-well on vcm, and its gate is pumped to about -0.77 vdd while preset is high, so that a middle node
+* still at +0.3 V when preset rises stays within vdd of the gate. Between presets the gate rests near ground, so the pMOS stays off and
+* its drain junction stays reverse biased over the -0.9 to +0.3 V swing of the middle nodes.
+xload_preset preset vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 19 ff, halves the miller kick of the buf_2 edge
 xpsbn preset_b preset vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 100 ff pump capacitor
 xpsbp preset_b preset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 100 ff pump capacitor
-xpump preset_gate preset_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 ff, about twenty times the gate node
+xpump preset_gate preset_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 ff, divided with xpumpload and the gate node
+xpumpload preset_gate vssa sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 ff, with the gate node sets the pump to 0.77 of its swing
 xclamp preset_gate preset_gate vssa preset_gate sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the gate near ground between presets, own p-well on the pumped node so no junction forward-biases
-xpre_p1 mid_p1 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 40 kohm at ss, 2 ns on the middle node
+xpre_p1 mid_p1 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ middle node within 1 mv 17 ns into preset at ss_cold
 xpre_p0 mid_p0 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xpre_p1
 xpre_n1 mid_n1 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xpre_p1
 xpre_n0 mid_n0 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xpre_p1

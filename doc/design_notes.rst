@@ -16,13 +16,43 @@ Sampling switch
 - At ff_cold a full-scale rising step put 2.1 V across the switch gate and the top plate for 0.7 ns, because the gate rose in about 1 ns while the 2.5 pF plate lagged. The switch length went to 1 um so that its gate rises over a few ns.
 - With the slower gate, the turn-off and charging devices pushed charge into the floating bottom plate, and the boost fell to 1.19 V at ss_hot. The turn-off device is now a weak keeper (L = 1 um), and the boost is 1.49 V.
 
+- At ff_cold the switch gate dipped to -0.16 V at turn-on, because the charge released by the pull-down reached the gate through the cascode. xgatehigh holds gate_low at vdda while tracking.
+- During a full-scale input step the gate stood the boost plus the switch drop above the lagging plate, 2.10 V at ff_cold and 2.0 V at ss_hot against a 1.62 V supply. xoutput holds boot_bot, and with it the gate, midway between input and plate, and the bootstrap capacitor went from 210 to 75 fF (boost near 0.9 vdd).
+- At the hold edge the cascode's drain-source reached 2.06 to 2.08 V because the pull-down outran it. The cascode is a wide low-threshold device.
+- A long xinv3n, meant to slow the release, pushed sample_e below ground at the hold edge and gave up to 0.58 V of excess. It was reverted.
+- A gate_low pre-charge driven from sample_b let the hold edge kick gate_low to 2.18 V. It is driven from sample_e.
+- The wide cascode alone let gate_low float to 1.89 V at ss_hot while tracking, through its leakage at 125 C. xgatehigh holds it.
+- The Miller kicks of the buf_2 output and the inner inverters put sample, sample_b and sample_d 0.10 to 0.14 V outside the rails. Each has a 9 fF MIM load.
+
+Supply
+------
+
+- VDDA rang to 2.078 V at ff_cold and overshot 55 mV at tt through the bond wire when the plates returned to the sampling state. The top level has 55 pF of direct MIM and 55 pF stacked over it behind 7.5 ohm of res_high_po (2 sqrt(L/C) is 7.4 ohm). The overshoot is 2.6 to 3.8 mV at the four corners.
+- The first device-stress runs reported 302 mV at the first preset, because the operating point left a middle node at +0.46 V. The bench starts the middle nodes at 0 V, as after a conversion.
+- ngspice's control language read $side.gate as a variable named side.gate, so the stress bench's checks are written out in full.
+
 DAC
 ---
 
 - With its n-well at ground, the middle-node preset pMOS had its drain junction forward biased when a middle node rose to +0.3 V, which leaked 4.35 nA at 125 C. The n-well is on VCM, and the leak is about 8 pA.
 - The pMOS half of a VCM transmission gate stays off at ss (0.6 V of source-gate voltage). The VCM path is a single nfet_01v8_lvt.
 - The settling bench took 10 minutes, because `tran 10p` caps every step at 10 ps. A 1 ns step with a grid of breakpoints over the 20 ns after the transition brought it to 45 s.
+- The preset gate was pumped to -0.96 vdd while a middle node could still be at +0.32 V, which put 2.12 to 2.28 V across the preset device. A 27 fF MIM divides the pump, and the gate goes to -0.77 vdd. The middle nodes still settle within 1 mV in 17 ns of preset at ss_cold.
+- The buf_2 edge drove preset 0.13 V below ground at ss_cold. A 19 fF MIM loads it.
 - ngspice-45 ignored the pulse count of a PULSE source and pulsed for the whole run, so the breakpoint grid is a PWL source.
+
+DAC layout
+----------
+
+- Magic broke the MIM contact when met4 was painted over it afterwards. The script paints every contact last.
+- The bottom-plate buses ended 0.04 um past a via2 cut (via2.4a, via2.5). They now reach 0.1 um past it.
+- Narrow met3 joints between the large dummy plates broke met3.3c. Neighbouring dummies are joined along their whole side.
+- The first drawing put 3.65 fF from each top plate to the substrate and 2.08 fF to vssa, and its half units came out at 0.345 units, because trunks and buses ran beside the middle nodes (22 fF) and top-plate stubs pointed at the dummies. Removing only the stubs raised the worst weight error from 0.06% to 0.41%, since the edge cells then differed from the rest. One strap path with exactly two bridges a cell and closed guards elsewhere, and half units at the top edge with no trunk, gave 3.34 fF of array-side parasitic a side and half units of 0.474 units.
+- A middle node's exit crossed a column bus and shorted it to bot_p8. The bus slots were reordered.
+- With the half-unit pairs on columns 2 and 6 no single strap path existed, because the checkerboard colours of the top-plate cells were unequal (66 against 63). The pairs sit on columns 2 and 7.
+- Buses under the upper cell of a half unit added 0.47 fF to its middle node. The pairs moved to the top row, since buses run only downwards from their units.
+- Plate-to-plate coupling of the bottom plates was 381 fF a side. Guard bars are pulled back except beside the bridges and the bus pitch is wider, which gives 299 fF.
+- The plan put the bottom-plate buses on met3 under a grounded shield where they pass top-plate straps. In Magic's extraction each met4 strap edge costs about 5 aF/um to the substrate and a shield under a strap 84 aF/um^2, which would have taken the array-side parasitic past its 6 fF budget. The buses run on met2 under their own units' plates instead, where no top-plate strap crosses them, and reach met3 trunks below the dummy ring.
 
 Comparator
 ----------
@@ -55,9 +85,6 @@ VCM buffer
 Open cases
 ----------
 
-- At ff_cold the sampling switch's gate dips to -0.17 V for at most 0.14 ns at turn-on (2.15 V from vdda), and a node of the bootstrap overshoots VDD for at most 0.04 ns at turn-off. Track, hold and the full-scale step stay within VDD.
-- While preset is high the preset pMOS gate stands 2.2 V (ss) to 2.5 V (ff_cold) from its n-well. The channel is inverted then, so the oxide sees at most 1.9 V.
-- vdda has no on-chip decoupling, and through the bond wire it rings to about 2.06 V at ff. Decoupling at the top level is to be added.
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
 - The comparator input is 16 to 17 fF at tt against the 13.5 fF of the top-plate budget, and its preamplifier bandwidth is 190 to 290 MHz against about 300 MHz. The measured top-plate parasitic of a side is still 14.4 to 17.4 fF over the corners (dac_settling, top_cap_ff).

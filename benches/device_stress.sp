@@ -1,0 +1,156 @@
+device stress of the sampling switches and the middle-node preset through full-scale input steps
+
+.include ../cells/bootstrap_switch.sp
+.include ../cells/dac_array.sp
+.include ../cells/dac.sp
+.include ../cells/comparator.sp
+.include ../cells/vcm_ladder.sp
+.include ../cells/vcm_buffer.sp
+.include ../cells/sar_adc.sp
+
+* supplies and reference through the bond wires
+vsupply_a vdda_board 0 {vdd}
+rbond_a vdda_board vdda_bond 0.2
+lbond_a vdda_bond vdda 1.5n
+vsupply_d vddd_board 0 {vddd}
+rbond_d vddd_board vddd_bond 0.2
+lbond_d vddd_bond vddd 1.5n
+vref_source vref_board 0 {vref}
+cboard_ref vref_board 0 1u
+rbond_ref vref_board vref_bond 0.3
+lbond_ref vref_bond vref 1.5n
+
+* inputs from 100 ohm: -1.2 V differential, +1.2 V from 545 ns, -1.2 V again from 1045 ns
+vinp_source inp_source 0 pwl(0 0 545n 0 547n {vref} 1045n {vref} 1047n 0)
+rinp inp_source inp 100
+vinn_source inn_source 0 pwl(0 {vref} 545n {vref} 547n 0 1045n 0 1047n {vref})
+rinn inn_source inn 100
+
+* logic outputs with the edges of the conversion control
+* Preset rises a cycle before sample, both fall at the hold edge, and the plates return
+* to the sampling state with preset. The higher side drops its plates to vcm and its
+* half units to ground, and the lower side raises its msb, as in a conversion.
+vsample sample_d 0 pwl(0 0 51.25n 0 51.4n {vddd} 150n {vddd} 150.15n 0 531.25n 0 531.4n {vddd}
++ 650n {vddd} 650.15n 0 1031.25n 0 1031.4n {vddd} 1150n {vddd} 1150.15n 0)
+vpreset preset_d 0 pwl(0 0 20n 0 20.15n {vddd} 150n {vddd} 150.15n 0 500n 0 500.15n {vddd}
++ 650n {vddd} 650.15n 0 1000n 0 1000.15n {vddd} 1150n {vddd} 1150.15n 0)
+vclock clk_cmp_d 0 0
+vp_msb_ref p_msb_ref 0 pwl(0 0 212.5n 0 212.65n {vddd} 500n {vddd} 500.15n 0)
+vp_msb_gnd p_msb_gnd 0 pwl(0 {vddd} 212.5n {vddd} 212.65n 0 500n 0 500.15n {vddd})
+vp_ref p_ref 0 pwl(0 {vddd} 681.25n {vddd} 681.4n 0 1000n 0 1000.15n {vddd})
+vp_gnd p_gnd 0 pwl(0 0 775n 0 775.15n {vddd} 1000n {vddd} 1000.15n 0)
+vp_half_ref p_half_ref 0 pwl(0 {vddd} 681.25n {vddd} 681.4n 0 1000n 0 1000.15n {vddd})
+vp_half_gnd p_half_gnd 0 pwl(0 0 743.75n 0 743.9n {vddd} 1000n {vddd} 1000.15n 0)
+vn_msb_ref n_msb_ref 0 pwl(0 0 712.5n 0 712.65n {vddd} 1000n {vddd} 1000.15n 0)
+vn_msb_gnd n_msb_gnd 0 pwl(0 {vddd} 712.5n {vddd} 712.65n 0 1000n 0 1000.15n {vddd})
+vn_ref n_ref 0 pwl(0 {vddd} 181.25n {vddd} 181.4n 0 500n 0 500.15n {vddd} 1181.25n {vddd} 1181.4n 0)
+vn_gnd n_gnd 0 pwl(0 0 275n 0 275.15n {vddd} 500n {vddd} 500.15n 0)
+vn_half_ref n_half_ref 0 pwl(0 {vddd} 181.25n {vddd} 181.4n 0 500n 0 500.15n {vddd} 1181.25n {vddd} 1181.4n 0)
+vn_half_gnd n_half_gnd 0 pwl(0 0 243.75n 0 243.9n {vddd} 500n {vddd} 500.15n 0)
+
+* trim pins at mid code
+vtrim4 trim4 0 {vddd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* converter without its logic
+xadc inp inn vref trim4 trim3 trim2 trim1 trim0 sample_d preset_d clk_cmp_d
++ p_msb_ref p_msb_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_half_ref p_half_gnd p_half_ref p_half_gnd
++ n_msb_ref n_msb_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_half_ref n_half_gnd n_half_ref n_half_gnd
++ outp_d outn_d vdda vddd 0 sar_adc
+
+* the middle nodes start preset, as after every conversion
+.ic v(xadc.xdac.mid_p1)=0 v(xadc.xdac.mid_p0)=0 v(xadc.xdac.mid_n1)=0 v(xadc.xdac.mid_n0)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdda) v(inp) v(inn) v(xadc.top_p) v(xadc.top_n) v(xadc.sample) v(xadc.preset) v(xadc.vcm)
++ v(xadc.xsample_p.sample_b) v(xadc.xsample_p.sample_d) v(xadc.xsample_p.sample_e) v(xadc.xsample_p.boot_top)
++ v(xadc.xsample_p.boot_bot) v(xadc.xsample_p.gate) v(xadc.xsample_p.pass_gate) v(xadc.xsample_p.gate_low)
++ v(xadc.xsample_n.sample_b) v(xadc.xsample_n.sample_d) v(xadc.xsample_n.sample_e) v(xadc.xsample_n.boot_top)
++ v(xadc.xsample_n.boot_bot) v(xadc.xsample_n.gate) v(xadc.xsample_n.pass_gate) v(xadc.xsample_n.gate_low)
++ v(xadc.xdac.preset_b) v(xadc.xdac.preset_gate) v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)
+option klu
+tran 10p 1220n 0 50p
+
+* end of each track phase: plates on their inputs, gates boosted, middle nodes preset
+* Each result is set out of range first, because a failed meas keeps the old value, and the
+* results go to /dev/null so that only the row's figure is printed.
+let failures = 0
+foreach end 149n 649n 1149n
+  let top_p = 1e9
+  let top_n = 1e9
+  let in_p = -1e9
+  let in_n = -1e9
+  let gate_p = 1e9
+  let gate_n = 1e9
+  let mid_p1 = 1e9
+  let mid_p0 = 1e9
+  let mid_n1 = 1e9
+  let mid_n0 = 1e9
+  meas tran top_p find v(xadc.top_p) at=$end > /dev/null
+  meas tran top_n find v(xadc.top_n) at=$end > /dev/null
+  meas tran in_p find v(inp) at=$end > /dev/null
+  meas tran in_n find v(inn) at=$end > /dev/null
+  meas tran gate_p find v(xadc.xsample_p.gate) at=$end > /dev/null
+  meas tran gate_n find v(xadc.xsample_n.gate) at=$end > /dev/null
+  meas tran mid_p1 find v(xadc.xdac.mid_p1) at=$end > /dev/null
+  meas tran mid_p0 find v(xadc.xdac.mid_p0) at=$end > /dev/null
+  meas tran mid_n1 find v(xadc.xdac.mid_n1) at=$end > /dev/null
+  meas tran mid_n0 find v(xadc.xdac.mid_n0) at=$end > /dev/null
+  let miss_p = top_p - in_p
+  let miss_n = top_n - in_n
+  let boost_p = gate_p - in_p
+  let boost_n = gate_n - in_n
+  if (abs(miss_p) gt 2.34m) or (abs(miss_n) gt 2.34m)
+    echo "at $end the plates are $&miss_p and $&miss_n V off their inputs"
+    let failures = failures + 1
+  end
+  if (boost_p lt 1) or (boost_n lt 1)
+    echo "at $end the gates are only $&boost_p and $&boost_n V above their inputs"
+    let failures = failures + 1
+  end
+  if (abs(mid_p1) gt 5m) or (abs(mid_p0) gt 5m) or (abs(mid_n1) gt 5m) or (abs(mid_n0) gt 5m)
+    echo "at $end the middle nodes are not preset: $&mid_p1 $&mid_p0 $&mid_n1 $&mid_n0 V"
+    let failures = failures + 1
+  end
+end
+
+* after each hold the first plate move carries the higher plate away from its input
+let moved = 0
+let held = 0
+meas tran moved find v(xadc.top_n) at=240n > /dev/null
+meas tran held find v(inn) at=240n > /dev/null
+let gap_1 = moved - held
+let moved = 0
+let held = 0
+meas tran moved find v(xadc.top_p) at=740n > /dev/null
+meas tran held find v(inp) at=740n > /dev/null
+let gap_2 = moved - held
+let moved = 0
+let held = 0
+meas tran moved find v(xadc.top_n) at=1215n > /dev/null
+meas tran held find v(inn) at=1215n > /dev/null
+let gap_3 = moved - held
+if (abs(gap_1) lt 0.1) or (abs(gap_2) lt 0.1) or (abs(gap_3) lt 0.1)
+  echo "a plate stayed on its input after the hold: $&gap_1, $&gap_2, $&gap_3 V"
+  let failures = failures + 1
+end
+
+if failures eq 0
+  wrdata device_stress.txt v(vdda) v(inp) v(inn) v(xadc.top_p) v(xadc.top_n) v(xadc.sample) v(xadc.preset) v(xadc.vcm)
++ v(xadc.xsample_p.sample_b) v(xadc.xsample_p.sample_d) v(xadc.xsample_p.sample_e) v(xadc.xsample_p.boot_top)
++ v(xadc.xsample_p.boot_bot) v(xadc.xsample_p.gate) v(xadc.xsample_p.pass_gate) v(xadc.xsample_p.gate_low)
++ v(xadc.xsample_n.sample_b) v(xadc.xsample_n.sample_d) v(xadc.xsample_n.sample_e) v(xadc.xsample_n.boot_top)
++ v(xadc.xsample_n.boot_bot) v(xadc.xsample_n.gate) v(xadc.xsample_n.pass_gate) v(xadc.xsample_n.gate_low)
++ v(xadc.xdac.preset_b) v(xadc.xdac.preset_gate) v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)
+else
+  echo "$&failures checks failed, so no waveform table and no figure"
+end
+.endc
+
+.end
