@@ -94,28 +94,37 @@ xpre_n1 mid_n1 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12
 xpre_n0 mid_n0 preset_gate vssa vcm sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xpre_p1
 
 * vref decoupling
-xdecap0 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap1 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap2 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap3 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap4 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap5 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap6 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap7 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap8 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdecap9 vref vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pf, 110 pf direct
-xdamp0 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap0, 110 pf damped
-xdamp1 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap1, 110 pf damped
-xdamp2 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap2, 110 pf damped
-xdamp3 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap3, 110 pf damped
-xdamp4 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap4, 110 pf damped
-xdamp5 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap5, 110 pf damped
-xdamp6 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap6, 110 pf damped
-xdamp7 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap7, 110 pf damped
-xdamp8 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap8, 110 pf damped
-xdamp9 damp vref sky130_fd_pr__cap_mim_m3_2 w=74 l=74 $ 11 pf stacked over xdecap9, 110 pf damped
+xdecap vref damp vssa vref_decap
 xdampres0 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5 $ four in parallel, 6 ohm, near 2 sqrt(l/c) for the bond wire
-xdampres1 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5 $ four in parallel, 6 ohm, near 2 sqrt(l/c) for the bond wire
-xdampres2 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5 $ four in parallel, 6 ohm, near 2 sqrt(l/c) for the bond wire
-xdampres3 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5 $ four in parallel, 6 ohm, near 2 sqrt(l/c) for the bond wire
+xdampres1 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5
+xdampres2 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5
+xdampres3 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5
 .ends dac
+
+.subckt vref_decap_pair vref damp vssa
+xdirect vref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, the largest size the kit draws
+xdamped damp vref sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ stacked, met4 shared as vref
+.ends vref_decap_pair
+
+.subckt vref_decap_row vref damp vssa
+x1 vref damp vssa vref_decap_pair
+x2 vref damp vssa vref_decap_pair
+x3 vref damp vssa vref_decap_pair
+x4 vref damp vssa vref_decap_pair
+x5 vref damp vssa vref_decap_pair
+x6 vref damp vssa vref_decap_pair
+x7 vref damp vssa vref_decap_pair
+x8 vref damp vssa vref_decap_pair
+x9 vref damp vssa vref_decap_pair
+x10 vref damp vssa vref_decap_pair
+.ends vref_decap_row
+
+.subckt vref_decap vref damp vssa
+* 6 rows of 10 stacked pairs, 110 pF direct and 110 pF damped
+x1 vref damp vssa vref_decap_row
+x2 vref damp vssa vref_decap_row
+x3 vref damp vssa vref_decap_row
+x4 vref damp vssa vref_decap_row
+x5 vref damp vssa vref_decap_row
+x6 vref damp vssa vref_decap_row
+.ends vref_decap

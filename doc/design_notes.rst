@@ -37,6 +37,7 @@ DAC
 - With its n-well at ground, the middle-node preset pMOS had its drain junction forward biased when a middle node rose to +0.3 V, which leaked 4.35 nA at 125 C. The n-well is on VCM, and the leak is about 8 pA.
 - The pMOS half of a VCM transmission gate stays off at ss (0.6 V of source-gate voltage). The VCM path is a single nfet_01v8_lvt.
 - The settling bench took 10 minutes, because `tran 10p` caps every step at 10 ps. A 1 ns step with a grid of breakpoints over the 20 ns after the transition brought it to 45 s.
+- The VREF decoupling was drawn as 74 x 74 um MIMs, past the 30 x 30 um that the kit draws. It is 60 stacked pairs of 30 x 30 um, with the same 6 ohm damping. The VREF error at the strobe after the half-VREF step stays under 0.001 LSB at tt.
 - The preset gate was pumped to -0.96 vdd while a middle node could still be at +0.32 V, which put 2.12 to 2.28 V across the preset device. A 27 fF MIM divides the pump, and the gate goes to -0.77 vdd. The middle nodes still settle within 1 mV in 17 ns of preset at ss_cold.
 - The buf_2 edge drove preset 0.13 V below ground at ss_cold. A 19 fF MIM loads it.
 - ngspice-45 ignored the pulse count of a PULSE source and pulsed for the whole run, so the breakpoint grid is a PWL source.
