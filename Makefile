@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_control.sv
 GENERATED := cells/dac_array.sp cells/sar_adc.sp
 
-.PHONY: all cosim netlists layout layout-plot logic-bench test clean
+.PHONY: all cosim netlists layout layout-plot logic-bench test crossings clean
 
 all: cosim netlists layout
 
@@ -40,6 +40,10 @@ logic-bench: $(BUILD)/tb_sar_control.vvp
 
 test:
 	tclsh tests/run.tcl
+
+# each block's bench once at the crossings of the specification's ranges, outside CI
+crossings: all
+	signoff run crossings/crossings.toml --only spec -j $(shell nproc) -v | tee $(BUILD)/crossings.log
 
 $(BUILD):
 	mkdir -p $@

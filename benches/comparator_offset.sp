@@ -1,8 +1,13 @@
 comparator offset against top-plate common mode
 
 .include ../cells/comparator.sp
+.include ../cells/vcm_buffer.sp
 
 .param mc_mm_switch=1
+* A decision near the threshold depends on the solver tolerance, which at the
+* default reltol moved the searched offset by up to 0.25 mV from one search to
+* the next. The tighter tolerance holds it within about 0.03 mV.
+.option reltol=1e-4
 .param period=31.25n first_edge=20n rdac=120 ctop=2.5p
 
 * board supplies
@@ -17,9 +22,10 @@ lsup_dig feed_dig vddd 1.5n
 rdec_dig vddd dec_dig 4
 cdec_dig dec_dig 0 100p
 
-* bias reference as the vcm buffer makes it
-ibias vbias 0 5u
-xbias vbias vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias and common mode from the vcm buffer
+vtap tap_source 0 0.6
+rtap tap_source vcm_tap 2k
+xbuffer vcm_tap vcm vbias vdda 0 vcm_buffer
 
 * clock through a kit buffer
 vclock clock_source 0 pulse(0 {vddd} {first_edge} 1n 1n {period/2-1n} {period})
@@ -34,9 +40,11 @@ rdac_n dac_n top_n {rdac}
 ctop_p top_p 0 {ctop}
 ctop_n top_n 0 {ctop}
 
-* joined for the whole run, as after sampling
-vcm_hold vcm 0 0.6
-xdut top_p top_n clk_cmp 0 vcm vbias outp outn vdda 0 comparator
+* sampling ends before the first clock edge, then joined for the whole run
+vsample sample_source 0 pwl(0 {vddd} 3.9n {vddd} 4.9n 0)
+xsample sample_source 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
+cwire_sample sample 0 3f
+xdut top_p top_n clk_cmp sample vcm vbias outp outn vdda 0 comparator
 
 * logic loads
 xload_p outp 0 0 vddd vddd logic_p sky130_fd_sc_hd__buf_2
@@ -52,7 +60,8 @@ save outp outn supply top_p top_n
 
 * binary search of the differential input, one decision a clock cycle
 * The decision is read just after the falling edge, while the set-reset latch
-* holds it, and the input moves at once, as the dac does.
+* holds it, and the input moves at once, as the dac does. The plates are
+* checked over the last 0.5 ns before the clock edge.
 compose common values 0.30 0.45 0.60 0.75
 let steps = 12
 let first_step = 32m
@@ -78,7 +87,8 @@ while c < 4
       resume
     end
     let half = supply[length(supply) - 1] / 2
-    let applied = top_p[length(top_p) - 1] - top_n[length(top_n) - 1]
+    let at_edge = (time ge decided - 17.5n) and (time lt decided - 17n)
+    let applied = mean((top_p - top_n) * at_edge) / mean(at_edge)
     if abs(applied - differential) gt 20u + 0.02 * abs(differential)
       let failed = failed + 1
       echo "cm $&cm V: top plates off the searched input"
@@ -114,7 +124,9 @@ if failed eq 0
   let offset_060_mv = offsets[2]
   let offset_075_mv = offsets[3]
   let offset_shift_mv = vecmax(offsets) - vecmin(offsets)
-  print offset_shift_mv offset_030_mv offset_045_mv offset_060_mv offset_075_mv
+  * the offset of the sample is the mean over the four common modes
+  let offset_mv = mean(offsets)
+  print offset_mv offset_shift_mv offset_030_mv offset_045_mv offset_060_mv offset_075_mv
 else
   echo "$&failed failed decisions or searches, no offset"
 end

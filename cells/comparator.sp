@@ -1,43 +1,109 @@
+.subckt comparator_input_switch pair plate on off vdda vssa
+* bootstrap
+xcboot boot_top boot_bot sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 75 fF, twenty times the gate node
+xcharge vdda gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ refills the capacitor while sampling, off once the gate is boosted
+xbotgnd boot_bot off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bottom plate to ground while sampling
+xpass boot_top pass_gate gate boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the gate rises over a few ns and the pair side follows the plate
+xpassoff boot_top gate pass_gate boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper that xpasson overrides
+xpasson pass_gate on boot_bot boot_bot sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts xpass, in deep n-well
+xpasskeep pass_gate gate boot_bot boot_bot sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps xpass on, in deep n-well
+xinput pair gate boot_bot boot_bot sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bottom plate to the pair side while joined, in deep n-well
+
+* gate discharge
+xcascode gate vdda gate_low gate_low sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ takes the boost above vdda, own p-well
+xgategnd gate_low off vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ discharges the gate when sampling starts
+
+* switch
+xswitch pair gate plate boot_bot sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.65 ns at most into the pair, 1.4 fF on the plate side
+.ends comparator_input_switch
+
 .subckt comparator inp inn clk_cmp sample vcm vbias outp outn vdda vssa
 
+* join timing
+* The switches join only after the sampling switches have opened, and they
+* part before the hold comes back, so vcm never reaches the top plates.
+xsin sample_b sample vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
+xsip sample_b sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic
+xd1n delay_a sample_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, 1 to 2 ns with xd2n
+xd1p delay_a sample_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
+xd2n delay_b delay_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xd2p delay_b delay_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
+xnda join_b sample_b nand_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum nand
+xndb nand_mid delay_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum nand
+xndc join_b sample_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum nand
+xndd join_b delay_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum nand
+xjin join join_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
+xjip join join_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic
+xrin release join vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
+xrip release join vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic
+xlin joined release vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, holds the hold off until the gates have fallen
+xlip joined release vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
+xnra hold sample_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nor
+xnrb hold joined vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nor
+xnrc nor_mid sample_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise of hold
+xnrd hold joined nor_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise of hold
+
 * input switches
-* The pair is cut from the top plates and held at vcm while sampling, then joined to
-* them after the sampling switches have opened, so its capacitance scales the sampled
-* input and every dac step alike.
-xsmpn sample_b sample vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-xsmpp sample_b sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
-xsmdn sample_d sample_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-xsmdp sample_d sample_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
-xjoinnp inp sample_b gate_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 kohm at mid range, 25 ps into the pair
-xjoinpp inp sample_d gate_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the top of the 0 to 1.2 v range
-xjoinnn inn sample_b gate_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xjoinnp
-xjoinpn inn sample_d gate_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xjoinpp
-xholdp gate_p sample vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a full cycle to settle
-xholdn gate_n sample vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xholdp
+* Bootstrapped nmos switches keep 0.8 kohm over the whole 0 to 1.2 V of a
+* plate, where a transmission gate reached 15 kohm near 0.8 V at ss_cold.
+xjoin_p gate_p inp join release vdda vssa comparator_input_switch
+xjoin_n gate_n inn join release vdda vssa comparator_input_switch
+xholdp gate_p hold vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt to reach vcm at 1.62 v, l for leakage while joined
+xholdn gate_n hold vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to xholdp
+
+* tail bias
+xtbref tb_ref vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 5 ua at tt
+xtbdiode tb_ref tb_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low gm
+xtbsink tail_bias tb_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xtbdiode
+xtbpdiode tail_bias tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ wide, 0.1 v of saturation voltage at 5 ua
 
 * preamplifier tail
-xtail0 tail vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 5 ua at tt
-xtail1 tail vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xtail2 tail vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xtail3 tail vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 20 ua in all
+xtail0 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of xtbpdiode, 0.15 v across the tail at 0.78 v and ss_cold
+xtail1 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xtail2 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xtail3 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xtail4 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xtail5 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xtail6 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xtail7 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit, 40 ua in all
 
 * input pair
 * The pair sits in its own n-well on the tail, so that no body effect eats the
 * headroom at a 0.78 V common mode.
-xinp pre_n gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion, l for flat gain over common mode
-xinn pre_p gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.45 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinp
+xinp pre_n gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.67 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ 64 um2 for 1.9 mv of offset sigma, short l for a low vsg at ss_cold
+xinn pre_p gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.67 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ matched to xinp
 
-* load current sinks
-* The sinks take part of the pair current off the loads, which holds the output
-* common mode near 0.3 V and keeps the pair saturated at a 0.28 V input.
-xsinkref sink_gate vbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xsinkdiode sink_gate sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low gm and noise
-xsinkn pre_n sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xsinkdiode
-xsinkp pre_p sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xsinkdiode
+* loads and sinks
+* The sinks take about 60% of the pair current off the loads, which raises
+* the gain without raising the output level.
+xloadn pre_n vssa vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ 35 kohm, gain near 7
+xloadp pre_p vssa vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ matched to xloadn
+xsinkn pre_n sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ long, 0.2 v of saturation voltage at ff and 125 c
+xsinkp pre_p sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 $ matched to xsinkn
 
-* preamplifier loads
-xloadn pre_n vssa vssa sky130_fd_pr__res_high_po w=0.35 l=59.5 $ 60 kohm, gain above 4
-xloadp pre_p vssa vssa sky130_fd_pr__res_high_po w=0.35 l=59.5 $ matched to xloadn
+* output common-mode loop
+* A quarter-scale replica of one side with ten load units is held at vcm, so
+* the outputs sit at 0.24 V at every corner. A fixed drop of bias current
+* times load resistance rose to 0.42 V at ff and 125 C and left the pair in
+* triode at a 0.28 V input.
+xreptail0 replica tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ one tail unit, a quarter of one side
+xrepload0 replica replica1 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ ten loads in series, the replica at twice the output level
+xrepload1 replica1 replica2 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload2 replica2 replica3 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload3 replica3 replica4 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload4 replica4 replica5 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload5 replica5 replica6 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload6 replica6 replica7 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload7 replica7 replica8 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload8 replica8 replica9 vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepload9 replica9 vssa vssa sky130_fd_pr__res_high_po w=0.7 l=75 $ load unit
+xrepsink replica sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ a quarter of xsinkn
+xcmtail cm_tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
+xcmrep cm_mirror replica cm_tail cm_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, inputs at 0.6 v
+xcmref sink_gate vcm cm_tail cm_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xcmrep
+xcmdiode cm_mirror cm_mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+xcmout sink_gate cm_mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcmdiode
+xcmcap vssa sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 0.8 pf, dominant pole of the loop
 
 * latch clock
 xclkn clk_b clk_cmp vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ drives the latch tail and resets
@@ -66,6 +132,19 @@ xsetp set_b lat_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xclrn clear_b lat_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same as xsetn
 xclrp clear_b lat_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xsetp
 
+* preamplifier equalizer
+* The outputs are shorted from 2 to 4 ns after a decision until as long after
+* the latch resets, so a large input leaves nothing behind for the next one.
+xdna done set_b done_mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
+xdnb done_mid clear_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
+xdnc done set_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
+xdnd done clear_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
+xe1n done_b done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, 2 to 4 ns with xe2n
+xe1p done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
+xe2n equalize done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
+xe2p equalize done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
+xeq pre_p equalize pre_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 kohm against 35 kohm loads
+
 * nand set-reset latch
 xnpa outp set_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a buf_2 input
 xnpb outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a buf_2 input
@@ -77,11 +156,14 @@ xnma outn clear_b mid_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xnmb mid_n outp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xnnb
 
 * wire loads
-cw_inp gate_p vssa 1f
-cw_inn gate_n vssa 1f
+cw_inp inp vssa 1f
+cw_inn inn vssa 1f
+cw_gate_p gate_p vssa 2f
+cw_gate_n gate_n vssa 2f
 cw_pre_p pre_p vssa 1f
 cw_pre_n pre_n vssa 1f
 cw_outp outp vssa 1f
 cw_outn outn vssa 1f
 
 .ends comparator
+
