@@ -35,3 +35,53 @@ C2  the start-up row passes when the      A bias left in its zero-current state 
 === ===================================== ================================================ ================ ===================================================== ================================================================
 
 The six DC inputs of the converter bench reach these cases: codes 119 and 904 (the largest inputs, gain), 896 (the 0.75 V decision), 639 (the quarter-VREF decision after the VCM kick), 320 (the 11-decision path and VREF) and 514 (middle nodes near mid-scale).
+
+Review of the first converter
+-----------------------------
+
+The first converter was read as at a design review: its cells, benches, signoff report and the waveforms of the whole converter at tt and of the settling bench at ss_hot. The findings and what was done about them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 9 33
+
+   * - id
+     - finding
+     - fix
+     - severity
+     - covered by
+   * - V1
+     - The settling bench reached its operating point at ss_hot only through ngspice's transient fallback, because the capacitance copy of the array left its other top plate and its middle nodes on capacitors alone.
+     - Each of those nodes has 1 Gohm to ground. Its time constant is tens of microseconds, so the 10 ns sweep still measures the capacitors alone.
+     - major
+     - dac_settling at every corner that runs it, with no fallback note in the signoff report.
+   * - V2
+     - VDDA had no on-chip decoupling. It dipped 110 mV and overshot 55 mV at tt when the plates returned to the sampling state, and rang to 2.078 V at ff_cold.
+     - 55 pF of direct MIM and 55 pF stacked over it behind 7.5 ohm of res_high_po in the top level. The overshoot is now 2.6 to 3.8 mV.
+     - major
+     - converter (vdda_overshoot_mv), project row vdda_overshoot at every corner.
+   * - V3
+     - No bench checked device voltages. The switch gate dipped to -0.17 V at turn-on at ff_cold.
+     - The dip and four more stress cases were mended in the sampling switch and the preset (design notes, sampling switch and DAC). A deck drives both sampling switches and the preset through full-scale steps with the decoupling in place.
+     - major
+     - device_stress (excess_mv), project row device_stress at every corner, at most 100 mV.
+   * - V4
+     - Four cells put each size's reason on the line below its device.
+     - Every reason stands beside its device as a trailing comment, in the generated ladder too.
+     - minor
+     - reading of the cells.
+   * - V5
+     - The fixed digital gain correction rounded the code twice, which cost about 0.5 bit of ENOB and left double-width and unused codes.
+     - The correction is gone and the output is the raw code. The comparator's inputs are cut from the top plates and held at VCM while sampling, then joined, so its capacitance attenuates input and DAC alike. The remaining gain error comes from the array-side parasitic and is derived in the switching sequence page.
+     - blocker
+     - converter (gain_error_lsb) at every corner; converter_typical and converter_corners on the raw code.
+   * - V6
+     - Each conversion starts from a VCM that depends on the codes before it.
+     - None in the circuit. The converter prints the carry-over, and the model is to carry VCM as a state.
+     - major for ENOB
+     - converter (vcm_carry_mv) at every corner.
+   * - V7
+     - The comparator's own offset had a sigma near 8 mV over five seeds, and it is the converter's offset.
+     - COMPARATOR_FIX
+     - major for the datasheet
+     - comparator_offset (offset_mv, stretch row comparator_offset_sigma); converter on five seeds (offset_lsb, stretch row converter_offset_sigma).
