@@ -58,7 +58,7 @@ xtbsink tail_bias tb_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.
 xtbpdiode tail_bias tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ wide, 0.1 v of saturation voltage at 5 ua
 
 * preamplifier tail
-xtail0 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of xtbpdiode, 0.15 v across the tail at 0.78 v and ss_cold
+xtail0 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of xtbpdiode, 0.2 v across the tail at 0.78 v and ss_cold
 xtail1 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
 xtail2 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit
 xtail3 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit

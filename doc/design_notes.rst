@@ -65,7 +65,17 @@ Comparator
 - The decision bench stopped with a timestep too small on the clock edge at ss_cold with a 10 ps maximum step. It runs with 20 ps.
 - The input steps of the decision bench first landed on the clock edge. They now come 12 ns before it.
 - The input check of the offset bench tripped on about 13 uV of kickback. It allows 20 uV plus 2% of the applied input.
-- At the crossing of ff, 125 C and 1.62 V the bias current and the load resistance both rise, the preamplifier output goes to 0.42 V, and the input pair leaves saturation at 0.28 to 0.30 V of input. The gain falls to 1.5 to 2 and the offset changes by 2 to 4 mV over common mode. Wider sinks cost bandwidth, and a fifth tail unit with smaller loads dropped the gain under 4, so both were reverted. This case is open and listed.
+- At the crossing of ff, 125 C and 1.62 V the bias current and the load resistance both rose, the preamplifier output went to 0.42 V, and the input pair left saturation at 0.28 to 0.30 V of input. The gain fell to 1.5 to 2 and the offset changed by 2 to 4 mV over common mode. Wider sinks cost bandwidth, and a fifth tail unit with smaller loads dropped the gain under 4. A quarter-scale replica of one side, held at VCM by a small loop on the sink gates, now sets the outputs at 0.23 to 0.25 V at every corner, and the change is at most 0.28 mV there.
+- The first replica loop compared a 0.3 V tap with its replica and could not regulate at ff and 125 C, because its input pair had 0.06 V above the nMOS mirror. The replica runs at twice the output level and is compared with VCM itself.
+- The sinks (w=8 l=4) sat in triode at ff and 125 C with 0.30 V of saturation voltage. They are w=24 l=4 in four fingers.
+- The tail units of w=2 l=1 had 0.13 V across them at a 0.78 V input at ss_cold against 0.19 V needed, which halved the bandwidth. The tail is eight w=16 l=1 units on a local bias, and the pair length is 0.67 um, which leaves 0.20 V across the tail there.
+- The input transmission gates joined one inverter after sample fell, before the sampling switches had opened, left no gap before the hold returned, and reached 15 kohm near 0.8 V at ss_cold. Each side has a bootstrapped nMOS switch (0.8 kohm over 0 to 1.2 V) that joins 1.8 to 4.9 ns after sample falls, and the hold is released 2 ns before the join.
+- With the larger pair, -1 mV right after +300 mV was left undecided at tt and ss_cold, because the preamplifier outputs recover with about 2.7 ns. An nMOS equalizer shorts them from 2 to 4 ns after each decision until the latch resets.
+- The offset moved by up to 0.25 mV between searches, following the order of the search and not the common mode, because the latch decision near its threshold depends on the solver tolerance. The offset bench runs at reltol=1e-4, which leaves about 0.03 mV.
+- Bootstrapped switches have no defined boost at the operating point, and one probe found the switch off at 0.78 V at ff and 125 C. Every comparator bench samples before its first decision.
+- The join error read 100 to 200 uV too high while the bench compared with the nominal input through separate sample buffers. The copy shares one buffer and measures the sampled and balanced differentials.
+- ngspice read `compose values 1.2 -1.2` as a subtraction. The vector is set element by element.
+- The offset bench's plate check tripped at 0.75 V at ff and 125 C on kickback at its read time, 17 ns after the edge. It reads the plates before the edge.
 
 VCM ladder
 ----------
@@ -88,7 +98,9 @@ Open cases
 
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
-- The comparator input is 16 to 17 fF at tt against the 13.5 fF of the top-plate budget, and its preamplifier bandwidth is 190 to 290 MHz against about 300 MHz. The measured top-plate parasitic of a side is still 14.4 to 17.4 fF over the corners (dac_settling, top_cap_ff).
-- At ss_hot the operating point of the dac_settling bench converged only through ngspice's transient fallback, so a node may start unsettled. The cause has not been examined yet.
 - The converter bench steps at most 1 ns with the usual truncation tolerance (xtrtol=7). Its 1-LSB code errors at ss_cold and ss_hot have not been compared with a run at a finer step.
 - The average switching energy from the logic bench (2.94 Cu VREF^2) does not match the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text.
+- The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
+- The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (2926 fF at tt, 3401 fF at ss_hot) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
+- The device-stress bench covers the sampling switches and the preset, not the comparator's own bootstrapped input switches. The comparator bench found their gate within vdda of the lower terminal (12 mV under at ss_cold, 140 mV under at ff_cold), and no row holds that yet.
+- The join time constant reaches 0.65 ns at ss, 125 C with low passives, under its 1 ns row but with little margin.

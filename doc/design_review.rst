@@ -34,6 +34,8 @@ C2  the start-up row passes when the      A bias left in its zero-current state 
                                           once, so ready_us meets its limit.                                current lies between 2.5 and 10 uA.
 === ===================================== ================================================ ================ ===================================================== ================================================================
 
+The gain correction of R3 was later removed, and the comparator's input switches cancel its capacitance instead (V5 below).
+
 The six DC inputs of the converter bench reach these cases: codes 119 and 904 (the largest inputs, gain), 896 (the 0.75 V decision), 639 (the quarter-VREF decision after the VCM kick), 320 (the 11-decision path and VREF) and 514 (middle nodes near mid-scale).
 
 Review of the first converter
@@ -82,6 +84,6 @@ The first converter was read as at a design review: its cells, benches, signoff 
      - converter (vcm_carry_mv) at every corner.
    * - V7
      - The comparator's own offset had a sigma near 8 mV over five seeds, and it is the converter's offset.
-     - COMPARATOR_FIX
+     - The input pair is 64 um^2 a device, which the input switches allow because its capacitance no longer sets the gain error. Five seeds at tt give a sigma of 1.33 mV (20 seeds 1.88 mV), limited by the lvt pMOS matching against the pair's capacitance, the join time constant and the tail headroom at ss_cold. An offset calibration is later work.
      - major for the datasheet
      - comparator_offset (offset_mv, stretch row comparator_offset_sigma); converter on five seeds (offset_lsb, stretch row converter_offset_sigma).

@@ -19,31 +19,43 @@ lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads), simulated in ngspice by `signoff sim signoff/adc.toml BENCH --corner CORNER` on 2026-12-24. No block is drawn or extracted yet, and the real-number model does not exist yet.
+The figures below come from the CI run of 2026-12-25 (`signoff run signoff/adc.toml` and `signoff run signoff/dac_array.toml` in a clean clone, 1183 s on 8 cores for the whole of .ci/run). The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it. Every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The real-number model does not exist yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| converter code error, six DC inputs | 2 LSB | 0 | 1 | 1 | 0 | converter |
-| analog power while converting | 1.2 mW at tt (design sum 0.6) | 0.347 mW | 0.321 mW | 0.232 mW | 0.399 mW | converter |
-| comparator decision on 1 mV | 5 ns at ss_cold | 0.664 ns | 1.010 ns | 1.018 ns | 0.432 ns | comparator |
-| comparator offset change over common mode | 0.6 mV (project's own row) | 0.25 mV, worst of 5 seeds | | 0.28 mV, worst of 5 seeds | | comparator_offset |
-| DAC settling to 0.5 LSB after the first transition | 12 ns at ss_hot | 0.77 ns | 1.34 ns | 1.39 ns | 0.45 ns | dac_settling |
+| converter code error, six DC inputs | 2 LSB | 1 | 1 | 1 | 1 | converter |
+| converter code error off its straight line, five seeds (project row) | 2 LSB | 0 to 0.61 | | | | converter |
+| converter offset, sigma of five seeds (stretch) | reported | 1.18 LSB | | | | converter |
+| analog power while converting | 1.2 mW at tt (design sum 0.6) | 0.413 mW | 0.381 mW | 0.273 mW | 0.477 mW | converter |
+| VDDA overshoot (project row) | 20 mV | 3.46 mV | 2.99 mV | 2.76 mV | 4.00 mV | converter |
+| DAC settling to 0.5 LSB after the first transition, extracted array | 12 ns at ss_hot | | 1.91 ns | | | dac_settling |
+| comparator decision on 1 mV | 5 ns at ss_cold | | | 0.958 ns | | comparator |
+| comparator input noise from .noise, latch left out (project row) | 0.47 mV | 0.178 mV | 0.184 mV | 0.162 mV | 0.161 mV | comparator |
+| comparator join after the sampling switches open (project row) | at least 0.5 ns | 2.20 ns | 3.70 ns | 2.88 ns | 1.37 ns | comparator |
+| comparator hold to join gap (project row) | at least 0.1 ns | 0.68 ns | 1.10 ns | 0.84 ns | 0.40 ns | comparator |
+| comparator join time constant (project row) | 1 ns | 0.37 ns | 0.60 ns | 0.32 ns | 0.26 ns | comparator |
+| error left by the join (project row) | 586 uV | 332 uV | 312 uV | 391 uV | 345 uV | comparator |
+| comparator offset change over common mode, worst of five seeds (project row) | 0.6 mV | 0.125 mV | 0.063 mV | 0.063 mV | | comparator_offset |
+| comparator offset, sigma of five seeds (stretch) | reported | 1.33 mV | | | | comparator_offset |
 | VCM after trim, worst of 40 seeds | 0.1 % | 0.083 % | | | | vcm_trim |
 | VCM before trim (mid code), sigma of 40 seeds | reported | 1.65 mV | | | | vcm_trim |
-| VCM buffer phase margin | 50 deg | 69.1 | 67.0 | 68.7 | 69.0 | vcm_buffer_loop |
-| VCM start-up from a supply ramp | 20 us | 2.22 us | 3.22 us | 6.00 us | 1.57 us | vcm_startup |
+| VCM buffer phase margin | 50 deg | 69.0 | 67.0 | 68.7 | 69.0 | vcm_buffer_loop |
+| VCM start-up from a supply ramp | 20 us | 2.23 us | 3.23 us | 6.00 us | 1.57 us | vcm_startup |
+| device stress over the local supply (project row) | 100 mV | 59.8 mV | 54.9 mV | 71.1 mV | 69.7 mV | device_stress |
 | conversion control, failed checks over 1536 conversions | 0 | 0 | | | | logic (Icarus) |
 
-The converter coded 119, 320, 514, 639, 896 and 904 exactly at tt and ff_cold; at ss_cold it gave 120, 321, 514, 639, 895 and 903, and at ss_hot 118, 320, 514, 639, 896 and 905. Figures that no row judges, from the same runs: VREF at the strobe after the half-VREF step moves by at most 0.001 LSB, the VCM kick during the code-639 conversion is 1.81 to 1.95 mV, and the lowest middle node reaches -1.08 to -1.28 V. The average switching energy of the sequence is 2.94 Cu VREF^2 (logic bench, ideal array). What is not met or not built is listed in signoff/pending, which CI prints.
+The drawn array passes DRC (KLayout and Magic) and LVS, and signoff/dac_array.toml ends in SIGNOFF PASS. Its array-side parasitic is 3.34 fF a side, and its worst weight error is 0.03% (extraction read with `signoff extract`). The converter coded 119, 320, 514, 640, 896 and 904 at tt and ff_cold, 118, 320, 514, 640, 896 and 904 at ss_hot, and 119, 320, 514, 639, 897 and 905 at ss_cold, each in 295 to 335 s of ngspice on the extraction. Figures that no row judges, from the same runs: the gain error of the straight line is 0.08 to 0.70 LSB at full scale, VCM at the start of a conversion sits 0.81 to 0.86 mV off its idle value (vcm_carry_mv), the VCM kick during the code-639 conversion is 2.41 to 2.71 mV, VREF at the strobe after the half-VREF step moves by at most 0.002 LSB, and the lowest middle node reaches -0.97 to -1.19 V. The average switching energy of the sequence is 2.94 Cu VREF^2 (logic bench, ideal array). Every block's bench was also run at the five crossings of the specification's ranges, and every row held there (doc/crossings.rst). What is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS for the macro to be signed off), ngspice 45 with XSPICE and its Icarus shim for d_cosim, Icarus Verilog, Tcl, Python 3 with pytest, and the SKY130 kit under $PDK_ROOT.
+The project needs these tools on the machine: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS for the macro to be signed off), ngspice 45 with XSPICE and its Icarus shim for d_cosim, Icarus Verilog, Magic and Netgen, Tcl, Python 3 with pytest, and the SKY130 kit under $PDK_ROOT.
 
 Build the conversion control for co-simulation and check the generated netlists, then run the converter at the typical corner:
 
     make all
     signoff sim signoff/adc.toml converter --corner tt
+
+`make all` also draws the DAC unit array into build/layout/dac_array.gds with Magic, and `make layout-plot` renders doc/dac_array.png from it with KLayout's Python module. `make crossings` runs every block's bench at the five crossings of the specification's ranges, outside CI.
 
 Run the tests of the project's own measurement code and the logic bench:
 
@@ -56,8 +68,10 @@ Run the tests of the project's own measurement code and the logic bench:
 | path | contents |
 |---|---|
 | cells/ | one SPICE file for each block; dac_array.sp, vcm_ladder.sp and sar_adc.sp are written by the scripts in scripts/ |
+| scripts/ | netlist generators, the Magic script that draws the DAC unit array, and its plot |
+| crossings/ | the configuration of the crossing runs, which CI does not run |
 | rtl/ | sar_control.sv, the conversion control, and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches, the measurement library, and the logic bench |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | switching sequence, design review and design notes |
+| signoff/ | the configurations of the macro and the drawn array, their locked limits and the pending list |
+| doc/ | switching sequence, design review, design notes, crossing runs and the array plot |
 | tests/ | tests of the measurement code, their cases, and planted faults |
