@@ -101,22 +101,22 @@ xdampres2 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5
 xdampres3 damp vssa vssa sky130_fd_pr__res_high_po w=25 l=0.5
 .ends dac
 
-.subckt vref_decap_pair vref damp vssa
-xdirect vref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, the largest size the kit draws
-xdamped damp vref sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ stacked, met4 shared as vref
-.ends vref_decap_pair
+.subckt decap_pair plate damp vssa
+xdirect plate vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, the largest size the kit draws
+xdamped damp plate sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ stacked, met4 shared as the plate
+.ends decap_pair
 
 .subckt vref_decap_row vref damp vssa
-x1 vref damp vssa vref_decap_pair
-x2 vref damp vssa vref_decap_pair
-x3 vref damp vssa vref_decap_pair
-x4 vref damp vssa vref_decap_pair
-x5 vref damp vssa vref_decap_pair
-x6 vref damp vssa vref_decap_pair
-x7 vref damp vssa vref_decap_pair
-x8 vref damp vssa vref_decap_pair
-x9 vref damp vssa vref_decap_pair
-x10 vref damp vssa vref_decap_pair
+x1 vref damp vssa decap_pair
+x2 vref damp vssa decap_pair
+x3 vref damp vssa decap_pair
+x4 vref damp vssa decap_pair
+x5 vref damp vssa decap_pair
+x6 vref damp vssa decap_pair
+x7 vref damp vssa decap_pair
+x8 vref damp vssa decap_pair
+x9 vref damp vssa decap_pair
+x10 vref damp vssa decap_pair
 .ends vref_decap_row
 
 .subckt vref_decap vref damp vssa

@@ -38,14 +38,11 @@ foreach net {outp outn} {
 lappend lines ".ends sar_adc"
 
 # vdda decoupling: 30 stacked pairs, 55 pf direct on m3_1 and 55 pf on m3_2 behind the damping resistors
+# decap_pair is the one of the vref decoupling in cells/dac.sp
 set pairs 30
-lappend lines "" ".subckt vdda_decap_pair vdda damp vssa"
-lappend lines "xdirect vdda vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 \$ 1.82 pf, the largest size the kit draws"
-lappend lines "xdamped damp vdda sky130_fd_pr__cap_mim_m3_2 w=30 l=30 \$ stacked over xdirect, met4 shared as vdda"
-lappend lines ".ends vdda_decap_pair"
 lappend lines "" ".subckt vdda_decap vdda vssa"
 for {set i 0} {$i < $pairs} {incr i} {
-    lappend lines "xpair$i vdda damp vssa vdda_decap_pair"
+    lappend lines "xpair$i vdda damp vssa decap_pair"
 }
 for {set i 0} {$i < 4} {incr i} {
     lappend lines "xdampres$i damp vssa vssa sky130_fd_pr__res_high_po w=25 l=1 \$ four in parallel, 7.5 ohm, near 2 sqrt(l/c) of the bond wire and 110 pf"
