@@ -243,7 +243,10 @@ set lsb [expr {2.0 * $vref / 1024}]
 puts "vref_strobe_error_lsb = [format %.4f [expr {([dict get $values vref_strobe] - [dict get $values vref_before]) / $lsb}]]"
 set kick [expr {max([dict get $values vcm_high] - [dict get $values vcm_before], [dict get $values vcm_before] - [dict get $values vcm_low])}]
 puts "vcm_kick_mv = [format %.4f [expr {1e3 * $kick}]]"
-set carry [tcl::mathfunc::max {*}[lmap i [lsearch -all $codes *] {expr {abs([dict get $values vcm_start$i] - [dict get $values vcm_idle])}}]]
+set carry 0.0
+for {set i 0} {$i < [llength $codes]} {incr i} {
+    set carry [expr {max($carry, abs([dict get $values vcm_start$i] - [dict get $values vcm_idle]))}]
+}
 puts "vcm_carry_mv = [format %.4f [expr {1e3 * $carry}]]"
 # a peak under the setting is no overshoot
 puts "vdda_peak_v = [format %.5f [dict get $values vdda_high]]"
