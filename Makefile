@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_control.sv
 GENERATED := cells/dac_array.sp cells/sar_adc.sp
 
-.PHONY: all cosim netlists layout layout-plot logic-bench test crossings clean
+.PHONY: all cosim netlists layout layout-plot logic-bench test crossings trim-drift clean
 
 all: cosim netlists layout
 
@@ -44,6 +44,10 @@ test:
 # each block's bench once at the crossings of the specification's ranges, outside CI
 crossings: all
 	signoff run crossings/crossings.toml --only spec -j $(shell nproc) -v | tee $(BUILD)/crossings.log
+
+# the trim made at 27 C and read at -40 and 125 C, on the 40 mismatch samples of the trim row
+trim-drift: | $(BUILD)
+	signoff sim signoff/adc.toml vcm_trim --corner tt --samples 40 --out $(BUILD)/trim_drift | tee $(BUILD)/trim_drift.log
 
 $(BUILD):
 	mkdir -p $@

@@ -67,6 +67,7 @@ let loop_db = db(loop)
 let loop_phase = cph(loop)*180/pi
 let loop2_db = db(loop2)
 let loop2_phase = cph(loop2)*180/pi
+wrdata vcm_buffer_loop.txt loop_db loop_phase
 
 let cell_offset = abs(op1.v(vcm) - op1.v(vcm_cell))
 let fu_hz = -1
