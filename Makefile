@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_control.sv
 GENERATED := cells/dac_array.sp cells/sar_adc.sp
 
-.PHONY: all cosim netlists layout layout-plot logic-bench test crossings trim-drift clean
+.PHONY: all cosim netlists layout layout-plot model logic-bench flow test crossings trim-drift clean
 
 all: cosim netlists layout
 
@@ -14,8 +14,14 @@ cosim: $(BUILD)/sar_control_cosim.vvp
 $(BUILD)/sar_control_cosim.vvp: $(RTL) rtl/sar_control_cosim.sv | $(BUILD)
 	$(IVERILOG) -s sar_control_cosim -o $@ $^
 
-$(BUILD)/tb_sar_control.vvp: $(RTL) benches/logic/tb_sar_control.sv | $(BUILD)
+$(BUILD)/tb_sar_control.vvp: $(RTL) model/sar_model.sv benches/logic/tb_sar_control.sv | $(BUILD)
 	$(IVERILOG) -s tb_sar_control -o $@ $^
+
+# the real-number model around the conversion control, for runs by hand; benches/model.tcl builds its own
+model: $(BUILD)/tb_model.vvp
+
+$(BUILD)/tb_model.vvp: $(RTL) model/sar_model.sv model/tb_model.sv | $(BUILD)
+	$(IVERILOG) -s tb_model -o $@ $^
 
 # the committed netlists must equal what their generators write
 netlists:
@@ -35,8 +41,16 @@ layout: | $(BUILD)
 layout-plot: layout
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/dac_array.gds dac_array doc/dac_array.png 1000
 
-logic-bench: $(BUILD)/tb_sar_control.vvp
+$(BUILD)/tb_reset.vvp: $(RTL) benches/logic/tb_reset.sv | $(BUILD)
+	$(IVERILOG) -s tb_reset -o $@ $^
+
+logic-bench: $(BUILD)/tb_sar_control.vvp $(BUILD)/tb_reset.vvp
+	vvp -n $(BUILD)/tb_reset.vvp | tee $(BUILD)/reset_test.log | grep -v '^\$$finish\|finish called'
 	vvp -n $< | tee $(BUILD)/logic_bench.log | grep -v '^\$$finish\|finish called'
+
+# the conversion control through the stock OpenROAD flow, from scratch in build/flow
+flow:
+	tclsh flow/run.tcl
 
 test:
 	tclsh tests/run.tcl

@@ -200,7 +200,7 @@ set handle [open $log]
 set text [read $handle]
 close $handle
 foreach line [split $text \n] {
-    if {[regexp {^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted} $line]} {
+    if {[regexp {^\s*(Error|ERROR)\y|Timestep too small|simulation\(s\) aborted} $line]} {
         puts stderr "converter: ngspice: $line; see $log"
         exit 1
     }
@@ -253,3 +253,25 @@ puts "vdda_peak_v = [format %.5f [dict get $values vdda_high]]"
 puts "vdda_overshoot_mv = [format %.2f [expr {max(0.0, 1e3 * ([dict get $values vdda_high] - $vdd))}]]"
 puts "vdda_dip_mv = [format %.2f [expr {1e3 * ($vdd - [dict get $values vdda_low])}]]"
 puts "middle_node_min_v = [format %.4f [tcl::mathfunc::min {*}[lmap node {mid_p1 mid_p0 mid_n1 mid_n0} {dict get $values low_$node}]]]"
+
+# the real-number model on the same six inputs, with its parameters from this corner's blocks and its noise off
+source [file join $root model params.tcl]
+source [file join $root model run.tcl]
+set model_folder [file join $folder model]
+set began [clock seconds]
+if {[catch {
+    set params_path [params::extract $model_folder $header $netlist]
+    set model_vvp [model::build $model_folder]
+    model::write_inputs [file join $model_folder inputs.txt] [lmap code $codes {measure::code_centre $code $vref}]
+    model::run $model_vvp [file join $model_folder model.log] [list +params=$params_path +mode=dc +noise=0 +mismatch=0 \
+        +source_ohm=100 +inputs=[file join $model_folder inputs.txt] +out=[file join $model_folder codes.txt]]
+    model::read_codes [file join $model_folder codes.txt] [llength $codes]
+} model_codes]} {
+    puts stderr "converter: model: $model_codes"
+    exit 1
+}
+puts "converter: model took [expr {[clock seconds] - $began}] s at $corner"
+foreach code $model_codes want $codes {
+    puts "model_code_for_$want = $code"
+}
+puts "model_error_lsb = [measure::worst_code_error $model_codes $found]"

@@ -33,6 +33,7 @@ def main():
         for name, temperature in DRIFT_TEMPERATURES.items():
             read = simulator(folder, header, netlist, logic_high, temperature=temperature, name=f"trim_{name}")
             reading = read([code])[code]
+            result[f"{name}_residual_mv"] = error_mv(reading)
             result[f"{name}_error_pct"] = abs(error_mv(reading)) / (reading[1] / 2 * 1000) * 100
     except (TrimError, ValueError, OSError) as error:
         print(f"vcm trim failed: {error}", file=sys.stderr)

@@ -93,13 +93,38 @@ VCM buffer
 - The loop and start-up benches took 35 s and 57 s. One loop copy switched between the 1x and 2x decoupling, and a 50 ns step over 40 us, brought them to 13 s each.
 - Vectors of the operating point were lost after the .ac runs of the loop bench. The bench now names its plots.
 
+Real-number model
+-----------------
+
+- One of five mismatch seeds at ss_hot gave 9.04 bits, because the model took VCM at the mid trim code, 5.4 mV off VREF/2 for that seed. Every threshold of the search leans on VCM. The model bench now trims VCM as the test floor does, at 27 C through the trim package, and takes VCM at the chosen code at the corner (9.79 to 9.82 bits on the five seeds).
+- The parameter extraction stopped on the planted MSB-2 fault, since it required equal unit counts on both sides. The unit count is now given per side and plate.
+- The first five-seed runs counted unit mismatch twice, once from the kit's MIM draw in the measured plates and once from the model's own draw. The array deck of the parameter extraction sets nominal capacitors, and the model draws the unit mismatch from the run's seed.
+- Unequal comparator input capacitances from the two pins (up to 9% apart at ss_cold) cost 0.03 bit. The pins take common-mode charge while the preamplifier output settles after the join, so the extraction now takes the differential charge and gives one figure for both sides.
+- The kick charge read 2% low when the current pulse was integrated over the time points of a 1 ns edge. It is the kick capacitor's measured capacitance times its step.
+- A free fit of two exponentials to the VCM recovery started 8% above the kick and merged its time constants into pairs with fractions of about 14. The fit now starts at the measured kick and keeps its time constants at least 1.5 times apart, and leaves 12 to 22 uV of misfit.
+- The offset search of the extraction took 41 s with a 20 ps step. A wide first search and then windows of 2 mV, with a 100 ps step, give the same offsets within 0.08 mV in 12 to 17 s.
+- With its bootstrapped input switches unboosted at the operating point, the comparator's noise read 0.257 mV at a 0.75 V common mode at ff_cold. The noise run stays at 0.30 V, as in the comparator bench, and checks that the switch gate stands more than 0.5 V over its pin.
+- In Tcl regular expressions \b is a backspace, so the converter bench's scan for ngspice error lines never matched. It uses \y.
+
+Conversion control flow
+-----------------------
+
+- OpenSTA infers no clock-gating check on the and2 of clk_cmp, because the gated clock reaches only a port. The SDC sets the same two checks as data checks on the gate's pins, and moves them to the edges of a clock-gating check with multicycle paths.
+- The output delay was first 13.5 ns and gave -0.52 ns of setup slack. The 12 ns settling limit already counts from the output of the kit buffer that drives the switch, so the budget is 12.3 ns.
+- At 1.60 V the ss cells are slower at -40 C than at 100 C (0.22 against 0.59 ns of setup slack), so the slow corner is the cold view.
+- The flow's port buffering chose a delay cell (clkdlybuf4s15_1, 0.47 ns) for every port until BUFFER_PORTS_ARGS named buf_2, and synthesis read the SDC's period as picoseconds until ABC_CLOCK_PERIOD_IN_PS was set.
+- Timing after extract_parasitics alone left 558 drivers without parasitics. The script writes and reads the SPEF, and fails if a loaded driver has none.
+- Icarus gives wrong and sticky answers for $isunknown on a concatenation. The reset test checks each output on its own.
+
 Open cases
 ----------
 
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
 - The converter bench steps at most 1 ns with the usual truncation tolerance (xtrtol=7). Its 1-LSB code errors at ss_cold and ss_hot have not been compared with a run at a finer step.
-- The average switching energy from the logic bench (2.94 Cu VREF^2) does not match the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text.
+- The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it is 3.9 Cu VREF^2, since the joined comparator input adds 8 to 9 units to each top plate.
+- The model's gain error is about 0.53 LSB at the code-904 input at every corner (0.4 LSB from the array-side parasitic, 0.15 LSB from the half units' middle nodes). The transistor-level converter shows 0.54 to 0.70 LSB at ss but 0.08 LSB at tt and ff_cold, so the model codes 118, 897 and 905 where the transistors code 119, 896 and 904, and model_error_lsb is exactly 1 at every corner. What cancels the gain error in the transistors at tt and ff has not been found. The comparator's input capacitance is taken at a 0.45 V common mode only, and charge injection of the switches is not in the model.
+- The model's VCM kick during the code-639 conversion peaks at 1.83 mV against 2.71 mV in the transistors at tt, and its carry-over is 0.6 against 0.84 mV, since the model has no fast spike through the decoupling capacitor's series resistance.
 - The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
 - The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (2926 fF at tt, 3401 fF at ss_hot) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
 - The device-stress bench covers the sampling switches and the preset, not the comparator's own bootstrapped input switches. The comparator bench found their gate within vdda of the lower terminal (12 mV under at ss_cold, 140 mV under at ff_cold), and no row holds that yet.

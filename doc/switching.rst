@@ -1,7 +1,7 @@
 Switching sequence
 ==================
 
-The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the gain error, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) applies the sequence to an ideal charge-sharing array. It checks the codes, the number of decisions and the single upward move stated below, and it computes the switching energy.
+The converter uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, as described in the asymmetric binary search switching paper, sections 2 and 3. This page derives the sequence that sar_control applies, the code mapping, the gain error, the unit count and the switching energy. The logic bench (benches/logic/tb_sar_control.sv) runs the sequence around the real-number model with the ideal parameter file (model/ideal.params: exact binary weights, no parasitic, offset or noise, and a VCM that no kick moves). It checks the codes, the number of decisions and the single upward move stated below, and it computes the switching energy.
 
 Array
 -----
@@ -83,4 +83,6 @@ The gain error at full scale (512 LSB from mid-scale) is therefore 512 Ca / Cs L
 Switching energy
 ----------------
 
-With the top plate floating, moving the bottom plates of a side draws a charge w_i (dV_i - dV_top) through plate i from the reference that the plate now sits on, and the energy taken from VREF and VCM is the sum of that reference's voltage times its charge. Summed over the decisions of a conversion and averaged over the 1024 code centres, the logic bench gives an average switching energy of 2.94 Cu VREF^2 (return of the plates to the sampling state not included). Section 4 of the paper gives 7.8 CVREF^2 for its scheme under its own accounting, which is not stated in the text available to the project. The difference is not resolved here.
+With the top plate floating, moving the bottom plates of a side draws a charge w_i (dV_i - dV_top) through plate i from the reference that the plate now sits on, and the energy taken from VREF and VCM is the sum of that reference's voltage times its charge. Summed over the decisions of a conversion and averaged over the 1024 code centres, the logic bench gives an average switching energy of 2.94 C VREF^2, with C the unit, no parasitic, the energy drawn from VCM counted at VCM, and the return of the plates to the sampling state not included. A separate charge-balance computation of the same sequence, written apart from the logic bench, gives the same 2.94 C VREF^2.
+
+Section 4 of the paper states 7.8 C VREF^2 for its scheme, 99.43% below the conventional scheme, with C its unit capacitor, which is also the unit here (a half unit is two units in series in both). The paper's text does not state how it counts the charge taken from VCM or whether a conversion ends with the return to sampling, and its energy plot and Table 1 are not in the text available to the project. The sequence here therefore draws 2.94 / 7.8 = 0.38 of the paper's figure under the accounting above, and the factor of 2.65 between them is not explained by the project's computations. The model bench prints the same average with the unit and parasitic capacitances measured at each corner (switching_energy_cu_vref2).

@@ -45,7 +45,7 @@ if {[catch {exec make -s logic-bench 2>@1} output]} {
     puts $output
     puts "FAIL logic bench: $output"
     incr failed
-} elseif {[regexp {failures = 0\s} "$output\n"] && [regexp {reset_unknown_outputs = 0\s} "$output\n"]} {
+} elseif {[regexp -line {^failures = 0$} $output] && [regexp -line {^reset_unknown_outputs = 0$} $output]} {
     incr passed
 } else {
     puts $output

@@ -88,3 +88,38 @@ def simulator(folder, header, netlist, logic_high, command=("ngspice", "-b"), te
         return parse_readings(done.stdout + done.stderr, codes)
 
     return read
+
+
+def main(arguments=None):
+    """Runs the trim search in ngspice for one die of a sign-off run and prints the chosen code."""
+    import argparse
+    import sys
+    from pathlib import Path
+
+    from .search import figures, search
+
+    parser = argparse.ArgumentParser(prog="python3 -m trim.simulator")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("header", type=Path)
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("logic_high", type=float, help="level of a high trim pin, V")
+    parser.add_argument("--temperature", type=float, help="temperature of the readings, C; the header's if left out")
+    options = parser.parse_args(arguments)
+    try:
+        for path in (options.header, options.netlist):
+            if not path.is_file():
+                raise TrimError(f"{path} does not exist")
+        options.folder.mkdir(parents=True, exist_ok=True)
+        read = simulator(options.folder, options.header.resolve(), options.netlist.resolve(), options.logic_high,
+                         temperature=options.temperature)
+        result = figures(search(read))
+    except (TrimError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {result['trim_code']}")
+    print(f"residual_mv = {result['residual_mv']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

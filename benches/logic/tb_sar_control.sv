@@ -2,94 +2,52 @@
 
 module tb_sar_control;
 
-  localparam real VREF = 1.2;
-  localparam real LSB = 2.0 * VREF / 1024.0;
   localparam real PERIOD = 31.25;
+  localparam int  CODES = 1024;
 
   logic clk = 1'b0;
   logic rst_n;
-  logic outp = 1'b0;
-  logic outn = 1'b1;
-  logic sample, preset, clk_cmp, valid;
+  logic outp, outn, sample, preset, clk_cmp, valid;
   logic [17:0] ctl_p, ctl_n;
   logic [9:0] code;
 
   sar_control dut (.*);
+  sar_model model (.sample, .preset, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // ideal charge-sharing array, no parasitic
-  real weight [9] = '{0.5, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
-  real vin_p, vin_n, top_p, top_n;
-  real held_p [9];
-  real held_n [9];
+  string params = "model/ideal.params";
+  real vref, lsb;
   int failures = 0;
+  int checked = 0;
   int decisions = 0;
   int moves_up = 0;
-  int checked = 0;
+  integer seed = 7;
 
-  function automatic real level(input logic [1:0] control);
-    case (control)
-      2'b10: return VREF;
-      2'b00: return VREF / 2.0;
-      2'b01: return 0.0;
-      default: return -1.0;
-    endcase
-  endfunction
-
-  function automatic real plate(input logic [17:0] control, input int index);
-    return level(control[2*index+1 -: 2]);
-  endfunction
-
-  function automatic real top(input bit side_p);
-    real shift = 0.0;
-    for (int i = 0; i < 9; i++)
-      shift += side_p ? weight[i] * (plate(ctl_p, i) - held_p[i]) : weight[i] * (plate(ctl_n, i) - held_n[i]);
-    return (side_p ? vin_p : vin_n) + shift / 128.0;
-  endfunction
-
-  always @(negedge sample) begin
-    for (int i = 0; i < 9; i++) begin
-      held_p[i] = plate(ctl_p, i);
-      held_n[i] = plate(ctl_n, i);
-    end
-    decisions = 0;
-  end
-
-  always @(posedge clk_cmp) begin
-    top_p = top(1'b1);
-    top_n = top(1'b0);
-    decisions++;
-    #2;
-    outp = top_p > top_n;
-    outn = ~outp;
-  end
-
-  // energy drawn from VREF and VCM by one side's move, in units of Cu VREF^2
-  function automatic real move_energy(input logic [17:0] previous, input logic [17:0] present);
-    real top_step = 0.0;
-    real drawn = 0.0;
-    for (int i = 0; i < 9; i++) top_step += weight[i] * (plate(present, i) - plate(previous, i)) / 128.0;
-    for (int i = 0; i < 9; i++)
-      drawn += plate(present, i) * weight[i] * (plate(present, i) - plate(previous, i) - top_step);
-    return drawn / (VREF * VREF);
-  endfunction
-
-  real energy = 0.0;
-  real energy_sum = 0.0;
+  always @(negedge sample) decisions = 0;
+  always @(posedge clk_cmp) decisions++;
 
   // a plate may only move down, except the lower side's MSB once
   logic [17:0] last_p, last_n;
+
+  function automatic int rank(input logic [1:0] control);
+    case (control)
+      2'b10: return 2;
+      2'b00: return 1;
+      2'b01: return 0;
+      default: return -1;
+    endcase
+  endfunction
+
   always @(ctl_p or ctl_n) begin
-    if (!sample && !preset) energy += move_energy(last_p, ctl_p) + move_energy(last_n, ctl_n);
-    for (int i = 0; i < 9; i++) begin
-      if (!sample && !preset) begin
-        if (level(ctl_p[2*i+1 -: 2]) < 0.0 || level(ctl_n[2*i+1 -: 2]) < 0.0) begin
+    if (!sample && !preset) begin
+      for (int i = 0; i < 9; i++) begin
+        if (rank(ctl_p[2*i+1 -: 2]) < 0 || rank(ctl_n[2*i+1 -: 2]) < 0) begin
           $display("FAIL both switches of plate %0d on", i);
           failures++;
         end
-        if (level(ctl_p[2*i+1 -: 2]) > level(last_p[2*i+1 -: 2])) moves_up++;
-        if (level(ctl_n[2*i+1 -: 2]) > level(last_n[2*i+1 -: 2])) moves_up++;
+        if (rank(ctl_p[2*i+1 -: 2]) > rank(last_p[2*i+1 -: 2])) moves_up++;
+        if (rank(ctl_n[2*i+1 -: 2]) > rank(last_n[2*i+1 -: 2])) moves_up++;
       end
     end
     last_p = ctl_p;
@@ -97,24 +55,25 @@ module tb_sar_control;
   end
 
   function automatic int ideal_code(input real vin);
-    int k = $floor(vin / LSB + 512.0);
-    return (k < 0) ? 0 : (k > 1023) ? 1023 : k;
+    int k = $floor(vin / lsb + 512.0);
+    return (k < 0) ? 0 : (k > CODES - 1) ? CODES - 1 : k;
   endfunction
 
   function automatic int expected_decisions(input real vin);
     real magnitude = (vin < 0.0) ? -vin : vin;
-    if (magnitude < VREF / 4.0) return 9;
-    if (magnitude < 3.0 * VREF / 4.0) return 11;
+    if (magnitude < vref / 4.0) return 9;
+    if (magnitude < 3.0 * vref / 4.0) return 11;
     return 10;
   endfunction
 
+  // the input is set before the sampling window of the next conversion
   task automatic convert(input real vin);
     int expected;
-    vin_p = VREF / 2.0 + vin / 2.0;
-    vin_n = VREF / 2.0 - vin / 2.0;
+    model.drive_dc(vin);
+    model.energy = 0.0;
     moves_up = 0;
-    energy = 0.0;
     @(posedge valid);
+    #1;
     expected = ideal_code(vin);
     checked++;
     if (code !== 10'(expected)) begin
@@ -125,53 +84,62 @@ module tb_sar_control;
       $display("FAIL vin %0.6f V: %0d decisions, expected %0d", vin, decisions, expected_decisions(vin));
       failures++;
     end
-    if (moves_up > ((vin > VREF / 4.0 || vin < -VREF / 4.0) ? 1 : 0)) begin
+    if (moves_up > ((vin > vref / 4.0 || vin < -vref / 4.0) ? 1 : 0)) begin
       $display("FAIL vin %0.6f V: %0d upward plate moves", vin, moves_up);
       failures++;
     end
   endtask
 
-  real edges [6] = '{VREF / 4.0, -VREF / 4.0, VREF / 2.0, -VREF / 2.0, 3.0 * VREF / 4.0, -3.0 * VREF / 4.0};
-  int unknown = 0;
-  int seed = 7;
+  real energy_sum = 0.0;
+  int paths [12];
 
   initial begin
+    void'($value$plusargs("params=%s", params));
     rst_n = 1'b0;
-    vin_p = VREF / 2.0;
-    vin_n = VREF / 2.0;
-    #1;
-    // reset test: every output known while reset is held
-    if ($isunknown({sample, preset, clk_cmp, ctl_p, ctl_n, code, valid})) unknown++;
-    #(3 * PERIOD);
-    if ($isunknown({sample, preset, clk_cmp, ctl_p, ctl_n, code, valid})) unknown++;
-    rst_n = 1'b1;
+    model.read_params(params);
+    model.noise_on = 1'b0;
+    vref = model.vref;
+    lsb = 2.0 * vref / CODES;
+    model.drive_dc(-511.5 * lsb);
+    #(2 * PERIOD);
     @(negedge clk);
+    model.settle();
+    rst_n = 1'b1;
 
     // every code centre
-    for (int k = 0; k < 1024; k++) begin
-      convert((k - 511.5) * LSB);
-      energy_sum += energy;
+    for (int k = 0; k < CODES; k++) begin
+      convert((k - 511.5) * lsb);
+      energy_sum += model.energy;
+      paths[decisions]++;
+    end
+    $display("average_switching_energy_cu_vref2 = %0.4f", energy_sum / CODES);
+    for (int n = 9; n <= 11; n++) $display("centres_with_%0d_decisions = %0d", n, paths[n]);
+    if (paths[9] + paths[10] + paths[11] != CODES || paths[9] == 0 || paths[10] == 0 || paths[11] == 0) begin
+      $display("FAIL the code centres do not take all three search paths");
+      failures++;
     end
 
-    $display("average_switching_energy_cu_vref2 = %0.4f", energy_sum / 1024.0);
-
-    // thresholds of the search, just either side
-    foreach (edges[i]) begin
-      convert(edges[i] + 0.3 * LSB);
-      convert(edges[i] - 0.3 * LSB);
+    // every threshold of the search, just either side
+    for (int k = 1; k < CODES; k++) begin
+      convert((k - 512 - 0.05) * lsb);
+      convert((k - 512 + 0.05) * lsb);
     end
 
-    // random inputs, fixed seed
-    for (int n = 0; n < 500; n++) convert((($urandom(seed) % 2000000) / 1000000.0 - 1.0) * 0.999 * VREF);
+    // random inputs over the full scale, fixed seed
+    void'($urandom(seed));
+    repeat (500) convert((($urandom() % 2000000) / 1000000.0 - 1.0) * 0.999 * vref);
 
-    $display("reset_unknown_outputs = %0d", unknown);
+    if (model.errors != 0) begin
+      $display("FAIL %0d errors in the model", model.errors);
+      failures++;
+    end
     $display("conversions_checked = %0d", checked);
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #(2500 * 16 * PERIOD);
+    #(4000 * 16 * PERIOD);
     $display("FAIL time-out");
     $display("failures = %0d", failures + 1);
     $finish;
