@@ -34,7 +34,7 @@ C2  the start-up row passes when the      A bias left in its zero-current state 
                                           once, so ready_us meets its limit.                                current lies between 2.5 and 10 uA.
 === ===================================== ================================================ ================ ===================================================== ================================================================
 
-The gain correction of R3 was later removed, and the comparator's input switches cancel its capacitance instead (V5 below).
+The gain correction of R3 was later removed, and the comparator's input switches cancel its capacitance instead (V5 below). The model takes the offset against common mode of C1 from its own search with each run's mismatch, at every corner that it runs.
 
 The six DC inputs of the converter bench reach these cases: codes 119 and 904 (the largest inputs, gain), 896 (the 0.75 V decision), 639 (the quarter-VREF decision after the VCM kick), 320 (the 11-decision path and VREF) and 514 (middle nodes near mid-scale).
 
@@ -79,7 +79,7 @@ The first converter was read as at a design review: its cells, benches, signoff 
      - converter (gain_error_lsb) at every corner; converter_typical and converter_corners on the raw code.
    * - V6
      - Each conversion starts from a VCM that depends on the codes before it.
-     - None in the circuit. The converter prints the carry-over, and the model is to carry VCM as a state.
+     - None in the circuit. The converter prints the carry-over, and the model carries VCM as a state that each DAC move kicks and the buffer's measured recovery pulls back.
      - major for ENOB
      - converter (vcm_carry_mv) at every corner.
    * - V7
@@ -87,3 +87,33 @@ The first converter was read as at a design review: its cells, benches, signoff 
      - The input pair is 64 um^2 a device, which the input switches allow because its capacitance no longer sets the gain error. Five seeds at tt give a sigma of 1.33 mV (20 seeds 1.88 mV), limited by the lvt pMOS matching against the pair's capacitance, the join time constant and the tail headroom at ss_cold. An offset calibration is later work.
      - major for the datasheet
      - comparator_offset (offset_mv, stretch row comparator_offset_sigma); converter on five seeds (offset_lsb, stretch row converter_offset_sigma).
+
+Review of the plan for the model and the drawn array
+----------------------------------------------------
+
+The plan for the model, the drawn array and the remaining logic was read against the specification, the budgets and the locked rows before that work. F1 is the same case as V5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 9 33
+
+   * - id
+     - finding
+     - fix
+     - severity
+     - covered by
+   * - F1
+     - A rescaled code rounds twice, which leaves the model under 9.3 bits without any fault, so the planted array fault could never be shown to fail the ENOB row.
+     - As V5. The ENOB budget is stated for a -0.5 dBFS sine, whose plain 10-bit quantization gives 9.92 bits.
+     - blocker
+     - model bench at ss_hot (model_enob, locked, and model_enob_seeds on five seeds), and the fault msb2_unit_missing, which must fail model_enob.
+   * - F2
+     - A device-stress row held to the supply itself fails on any inverter at the supply's peak, since every gate already has the full rail across it.
+     - The stress is judged as the excess of a terminal pair over the local vdda to vssa at the same instant.
+     - major
+     - device_stress (excess_mv), project row device_stress at every corner.
+   * - F3
+     - Signoff draws mismatch only for rows with samples, and the locked ENOB row has none, so the comparator's offset against common mode at ss_hot would have had no source at ss_hot.
+     - A project row on the model's ENOB at ss_hot on five seeds, whose block simulations carry each seed's mismatch; comparator_offset_shift at ss_hot as well; the unit sigma from the kit's MIM matching, drawn by the model from the run's seed.
+     - major
+     - model bench at ss_hot with five samples (model_enob_seeds); comparator_offset at ss_hot (comparator_offset_shift).

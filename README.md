@@ -57,9 +57,21 @@ Build the conversion control for co-simulation and check the generated netlists,
 
 `make all` also draws the DAC unit array into build/layout/dac_array.gds with Magic, and `make layout-plot` renders doc/dac_array.png from it with KLayout's Python module. `make crossings` runs every block's bench at the five crossings of the specification's ranges, outside CI.
 
-Run the tests of the project's own measurement code and the logic bench:
+Run the tests of the project's own measurement code, the trim, the model and the logic benches:
 
     make test
+
+The real-number model (model/) runs in Icarus around the unchanged conversion control. Its bench extracts the parameters at one corner from short block simulations, trims VCM as the test floor does, and prints the ENOB of a sine near Nyquist, the INL and DNL sigma over 500 arrays and the switching energy:
+
+    signoff sim signoff/adc.toml model --corner ss_hot
+
+`make flow` hardens sar_control through the stock OpenROAD flow for sky130hd and prints its violations and its setup and hold slack at the slow and fast library corners. `make logic-bench` runs the reset test and the self-checking bench around the model.
+
+The production trim reads a test floor's readings of the buffered VCM and VREF, one row a die and trim code, and writes the chosen code of every die with its residual and the step beside it:
+
+    python3 -m trim readings.csv -o codes.csv
+
+The readings file is CSV with the columns die, code, vcm_v and vref_v. Any bad input (a code that the search needs but the file lacks, a garbled number, VREF outside 1.188 to 1.212 V, a step outside 0.5 to 2 mV, a ladder that falls) stops the run with a message, and nothing is written. `make trim-drift` trims the 40 mismatch samples at 27 C and reads each at -40 and 125 C. `make plots` draws the datasheet's curves from the last `signoff run signoff/adc.toml`.
 
 `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
