@@ -1,4 +1,4 @@
-device stress of the sampling switches and the middle-node preset through full-scale input steps
+device stress of the sampling switches, the middle-node preset and the comparator input switches through full-scale input steps
 
 .include ../cells/bootstrap_switch.sp
 .include ../cells/dac_array.sp
@@ -74,10 +74,14 @@ save v(vdda) v(inp) v(inn) v(xadc.top_p) v(xadc.top_n) v(xadc.sample) v(xadc.pre
 + v(xadc.xsample_n.sample_b) v(xadc.xsample_n.sample_d) v(xadc.xsample_n.sample_e) v(xadc.xsample_n.boot_top)
 + v(xadc.xsample_n.boot_bot) v(xadc.xsample_n.gate) v(xadc.xsample_n.pass_gate) v(xadc.xsample_n.gate_low)
 + v(xadc.xdac.preset_b) v(xadc.xdac.preset_gate) v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)
++ v(xadc.xcmp.gate_p) v(xadc.xcmp.gate_n) v(xadc.xcmp.join) v(xadc.xcmp.release)
++ v(xadc.xcmp.xjoin_p.boot_top) v(xadc.xcmp.xjoin_p.boot_bot) v(xadc.xcmp.xjoin_p.gate) v(xadc.xcmp.xjoin_p.pass_gate) v(xadc.xcmp.xjoin_p.gate_low)
++ v(xadc.xcmp.xjoin_n.boot_top) v(xadc.xcmp.xjoin_n.boot_bot) v(xadc.xcmp.xjoin_n.gate) v(xadc.xcmp.xjoin_n.pass_gate) v(xadc.xcmp.xjoin_n.gate_low)
 option klu
 tran 10p 1220n 0 50p
 
-* end of each track phase: plates on their inputs, gates boosted, middle nodes preset
+* end of each track phase: plates on their inputs, gates boosted, middle nodes preset,
+* comparator inputs held at vcm
 * Each result is set out of range first, because a failed meas keeps the old value, and the
 * results go to /dev/null so that only the row's figure is printed.
 let failures = 0
@@ -92,6 +96,9 @@ foreach end 149n 649n 1149n
   let mid_p0 = 1e9
   let mid_n1 = 1e9
   let mid_n0 = 1e9
+  let held_p = 1e9
+  let held_n = 1e9
+  let vcm_now = -1e9
   meas tran top_p find v(xadc.top_p) at=$end > /dev/null
   meas tran top_n find v(xadc.top_n) at=$end > /dev/null
   meas tran in_p find v(inp) at=$end > /dev/null
@@ -102,6 +109,9 @@ foreach end 149n 649n 1149n
   meas tran mid_p0 find v(xadc.xdac.mid_p0) at=$end > /dev/null
   meas tran mid_n1 find v(xadc.xdac.mid_n1) at=$end > /dev/null
   meas tran mid_n0 find v(xadc.xdac.mid_n0) at=$end > /dev/null
+  meas tran held_p find v(xadc.xcmp.gate_p) at=$end > /dev/null
+  meas tran held_n find v(xadc.xcmp.gate_n) at=$end > /dev/null
+  meas tran vcm_now find v(xadc.vcm) at=$end > /dev/null
   let miss_p = top_p - in_p
   let miss_n = top_n - in_n
   let boost_p = gate_p - in_p
@@ -116,6 +126,10 @@ foreach end 149n 649n 1149n
   end
   if (abs(mid_p1) gt 5m) or (abs(mid_p0) gt 5m) or (abs(mid_n1) gt 5m) or (abs(mid_n0) gt 5m)
     echo "at $end the middle nodes are not preset: $&mid_p1 $&mid_p0 $&mid_n1 $&mid_n0 V"
+    let failures = failures + 1
+  end
+  if (abs(held_p - vcm_now) gt 5m) or (abs(held_n - vcm_now) gt 5m)
+    echo "at $end the comparator inputs are not held at vcm: $&held_p and $&held_n against $&vcm_now V"
     let failures = failures + 1
   end
 end
@@ -141,6 +155,34 @@ if (abs(gap_1) lt 0.1) or (abs(gap_2) lt 0.1) or (abs(gap_3) lt 0.1)
   let failures = failures + 1
 end
 
+* the comparator inputs follow their plates through boosted gates after each hold
+foreach instant 240n 740n 1215n
+  let top_p = 1e9
+  let top_n = 1e9
+  let pair_p = -1e9
+  let pair_n = -1e9
+  let gate_p = -1e9
+  let gate_n = -1e9
+  meas tran top_p find v(xadc.top_p) at=$instant > /dev/null
+  meas tran top_n find v(xadc.top_n) at=$instant > /dev/null
+  meas tran pair_p find v(xadc.xcmp.gate_p) at=$instant > /dev/null
+  meas tran pair_n find v(xadc.xcmp.gate_n) at=$instant > /dev/null
+  meas tran gate_p find v(xadc.xcmp.xjoin_p.gate) at=$instant > /dev/null
+  meas tran gate_n find v(xadc.xcmp.xjoin_n.gate) at=$instant > /dev/null
+  let follow_p = pair_p - top_p
+  let follow_n = pair_n - top_n
+  let boost_p = gate_p - top_p
+  let boost_n = gate_n - top_n
+  if (abs(follow_p) gt 5m) or (abs(follow_n) gt 5m)
+    echo "at $instant the comparator inputs are $&follow_p and $&follow_n V off their plates"
+    let failures = failures + 1
+  end
+  if (boost_p lt 1) or (boost_n lt 1)
+    echo "at $instant the join gates are only $&boost_p and $&boost_n V above their plates"
+    let failures = failures + 1
+  end
+end
+
 if failures eq 0
   wrdata device_stress.txt v(vdda) v(inp) v(inn) v(xadc.top_p) v(xadc.top_n) v(xadc.sample) v(xadc.preset) v(xadc.vcm)
 + v(xadc.xsample_p.sample_b) v(xadc.xsample_p.sample_d) v(xadc.xsample_p.sample_e) v(xadc.xsample_p.boot_top)
@@ -148,6 +190,9 @@ if failures eq 0
 + v(xadc.xsample_n.sample_b) v(xadc.xsample_n.sample_d) v(xadc.xsample_n.sample_e) v(xadc.xsample_n.boot_top)
 + v(xadc.xsample_n.boot_bot) v(xadc.xsample_n.gate) v(xadc.xsample_n.pass_gate) v(xadc.xsample_n.gate_low)
 + v(xadc.xdac.preset_b) v(xadc.xdac.preset_gate) v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)
++ v(xadc.xcmp.gate_p) v(xadc.xcmp.gate_n) v(xadc.xcmp.join) v(xadc.xcmp.release)
++ v(xadc.xcmp.xjoin_p.boot_top) v(xadc.xcmp.xjoin_p.boot_bot) v(xadc.xcmp.xjoin_p.gate) v(xadc.xcmp.xjoin_p.pass_gate) v(xadc.xcmp.xjoin_p.gate_low)
++ v(xadc.xcmp.xjoin_n.boot_top) v(xadc.xcmp.xjoin_n.boot_bot) v(xadc.xcmp.xjoin_n.gate) v(xadc.xcmp.xjoin_n.pass_gate) v(xadc.xcmp.xjoin_n.gate_low)
 else
   echo "$&failures checks failed, so no waveform table and no figure"
 end

@@ -77,6 +77,9 @@ Comparator
 - ngspice read `compose values 1.2 -1.2` as a subtraction. The vector is set element by element.
 - The offset bench's plate check tripped at 0.75 V at ff and 125 C on kickback at its read time, 17 ns after the edge. It reads the plates before the edge.
 
+- Once the device-stress bench judged the comparator's own input switches, they exceeded the local rails by 124 mV at tt, 165 mV at ss_hot, 250 mV at ss_cold and 188 mV at ff_cold. The join gate and gate_low dip to -0.10 V at turn-on, because release and join switch within 50 ps and pass_gate falls while the gate pull-down still lets go. At turn-off the w=0.42 cascode lags the pull-down (drain-source 1.87 V at ss_cold). The plates return to the sampling state with preset while the comparator is still joined, so the low plate dips to -0.32 V and pulls boot_bot below ground under xpasson, whose gate sits at vdda.
+- Three changes to the switch were tried and none is in the cell. With gate_low held at vdda while joined, a w=1.26 lvt cascode, xpasson driven by a 2 to 9 ns start pulse and a w=0.84 device from boot_bot to the plate, the stress was 61 to 91 mV at the four corners, but the join error rose to 898 to 1099 uV against the 586 uV row. The same with the plate device at w=0.42 gave 607 to 779 uV of join error at tt and ff_cold. Without the plate device the join error fell to 118 to 143 uV at all four corners, but the stress was 124 to 194 mV. The device from boot_bot to the plate shares charge with the plate at the join, and the plate return needs another way to keep boot_bot near a falling plate, such as parting the comparator when preset rises.
+
 VCM ladder
 ----------
 
@@ -127,5 +130,4 @@ Open cases
 - The model's VCM kick during the code-639 conversion peaks at 1.83 mV against 2.71 mV in the transistors at tt, and its carry-over is 0.6 against 0.84 mV, since the model has no fast spike through the decoupling capacitor's series resistance.
 - The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
 - The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (2926 fF at tt, 3401 fF at ss_hot) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
-- The device-stress bench covers the sampling switches and the preset, not the comparator's own bootstrapped input switches. The comparator bench found their gate within vdda of the lower terminal (12 mV under at ss_cold, 140 mV under at ff_cold), and no row holds that yet.
 - The join time constant reaches 0.65 ns at ss, 125 C with low passives, under its 1 ns row but with little margin.
