@@ -88,11 +88,16 @@ def trim_plot(run, output):
 
 def settling_plot(run, output):
     rows = table(folder(run, "dac_settling", "ss_hot") / "dac_settling.txt", 11)
-    edge = next((row[0] for row in rows if row[3] > 0.9), None)
+    # the first transition is ctl_p15 falling through half its swing, as the settling bench takes it
+    high = max(row[3] for row in rows)
+    start = next((index for index, row in enumerate(rows) if row[3] > 0.9 * high), None)
+    edge = None if start is None else next((row[0] for row in rows[start:] if row[3] < 0.5 * high), None)
     if edge is None:
-        raise PlotError("dac_settling.txt shows no DAC transition on ctl_p15")
+        raise PlotError("dac_settling.txt shows no falling edge on ctl_p15")
     window = [row for row in rows if edge - 5e-9 <= row[0] <= edge + 30e-9]
-    settled = [row for row in rows if 1.1e-6 <= row[0] <= 1.5e-6]
+    settled = [row for row in rows if edge + 1.1e-6 <= row[0] <= edge + 1.5e-6]
+    if not settled:
+        raise PlotError("dac_settling.txt ends before the settled window")
     final = sum(row[1] - row[2] for row in settled) / len(settled)
     lsb = 2.4 / 1024
     figure, axes = plt.subplots(**FIGURE)

@@ -19,18 +19,22 @@ lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 (`signoff run signoff/adc.toml` and `signoff run signoff/dac_array.toml` in a clean clone, 1183 s on 8 cores for the whole of .ci/run). The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it. Every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The real-number model does not exist yet.
+The figures below come from the CI run of 2026-12-25 at commit 5dde937 (.ci/run in a clean clone with an empty HOME, 1124 s on 8 cores). signoff/adc.toml ended in SIGNOFF OPEN with 24 of 25 spec items and all four planted faults passed, and the one open row, device_stress, is listed in signoff/pending. signoff/dac_array.toml ended in SIGNOFF PASS. The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it. Every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The model is the real-number SystemVerilog model, with its parameters from block simulations at the same corner. doc/datasheet.rst states every figure with its run, corner and view.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
 | converter code error, six DC inputs | 2 LSB | 1 | 1 | 1 | 1 | converter |
 | converter code error off its straight line, five seeds (project row) | 2 LSB | 0 to 0.61 | | | | converter |
 | converter offset, sigma of five seeds (stretch) | reported | 1.18 LSB | | | | converter |
+| model against the transistors, six DC codes | 1 LSB | 1 | 1 | 1 | 1 | converter (model) |
+| model ENOB near Nyquist, -0.5 dBFS | 9.3 bit at ss_hot | 9.79 | 9.82 | | | model |
+| model ENOB, five seeds (project row) | 9.3 bit | | 9.79 to 9.82 | | | model |
+| model worst INL sigma at 1% unit mismatch (stretch) | 0.45 LSB | 0.316 | | | | model |
 | analog power while converting | 1.2 mW at tt (design sum 0.6) | 0.413 mW | 0.381 mW | 0.273 mW | 0.477 mW | converter |
 | VDDA overshoot (project row) | 20 mV | 3.46 mV | 2.99 mV | 2.76 mV | 4.00 mV | converter |
 | DAC settling to 0.5 LSB after the first transition, extracted array | 12 ns at ss_hot | | 1.91 ns | | | dac_settling |
 | comparator decision on 1 mV | 5 ns at ss_cold | | | 0.958 ns | | comparator |
-| comparator input noise from .noise, latch left out (project row) | 0.47 mV | 0.178 mV | 0.184 mV | 0.162 mV | 0.161 mV | comparator |
+| comparator input noise from .noise, latch left out (project row) | 0.47 mV | 0.177 mV | 0.184 mV | 0.162 mV | 0.161 mV | comparator |
 | comparator join after the sampling switches open (project row) | at least 0.5 ns | 2.20 ns | 3.70 ns | 2.88 ns | 1.37 ns | comparator |
 | comparator hold to join gap (project row) | at least 0.1 ns | 0.68 ns | 1.10 ns | 0.84 ns | 0.40 ns | comparator |
 | comparator join time constant (project row) | 1 ns | 0.37 ns | 0.60 ns | 0.32 ns | 0.26 ns | comparator |
@@ -38,13 +42,16 @@ The figures below come from the CI run of 2026-12-25 (`signoff run signoff/adc.t
 | comparator offset change over common mode, worst of five seeds (project row) | 0.6 mV | 0.125 mV | 0.063 mV | 0.063 mV | | comparator_offset |
 | comparator offset, sigma of five seeds (stretch) | reported | 1.33 mV | | | | comparator_offset |
 | VCM after trim, worst of 40 seeds | 0.1 % | 0.083 % | | | | vcm_trim |
+| VCM trimmed at 27 C, read at -40 and 125 C, worst of 40 seeds (stretch) | 0.1 % | 0.090 % and 0.096 % | | | | vcm_trim |
 | VCM before trim (mid code), sigma of 40 seeds | reported | 1.65 mV | | | | vcm_trim |
 | VCM buffer phase margin | 50 deg | 69.0 | 67.0 | 68.7 | 69.0 | vcm_buffer_loop |
 | VCM start-up from a supply ramp | 20 us | 2.23 us | 3.23 us | 6.00 us | 1.57 us | vcm_startup |
-| device stress over the local supply (project row) | 100 mV | 59.8 mV | 54.9 mV | 71.1 mV | 69.7 mV | device_stress |
-| conversion control, failed checks over 1536 conversions | 0 | 0 | | | | logic (Icarus) |
+| device stress over the local supply (project row, not met) | 100 mV | 124 mV | 165 mV | 250 mV | 188 mV | device_stress |
+| conversion control, failed checks around the model | 0 | 0 of 3570 conversions | | | | logic (Icarus) |
+| reset test, edges with an unknown output | 0 | 0 of 153 | | | | logic (Icarus) |
+| routed conversion control: violations, setup and hold slack | 0, at least 0 ns | 0, 0.227 ns (slow), 0.147 ns (fast) | | | | flow |
 
-The drawn array passes DRC (KLayout and Magic) and LVS, and signoff/dac_array.toml ends in SIGNOFF PASS. Its array-side parasitic is 3.34 fF a side, and its worst weight error is 0.03% (extraction read with `signoff extract`). The converter coded 119, 320, 514, 640, 896 and 904 at tt and ff_cold, 118, 320, 514, 640, 896 and 904 at ss_hot, and 119, 320, 514, 639, 897 and 905 at ss_cold, each in 295 to 335 s of ngspice on the extraction. Figures that no row judges, from the same runs: the gain error of the straight line is 0.08 to 0.70 LSB at full scale, VCM at the start of a conversion sits 0.81 to 0.86 mV off its idle value (vcm_carry_mv), the VCM kick during the code-639 conversion is 2.41 to 2.71 mV, VREF at the strobe after the half-VREF step moves by at most 0.002 LSB, and the lowest middle node reaches -0.97 to -1.19 V. The average switching energy of the sequence is 2.94 Cu VREF^2 (logic bench, ideal array). Every block's bench was also run at the five crossings of the specification's ranges, and every row held there (doc/crossings.rst). What is not met or not built is listed in signoff/pending, which CI prints.
+The device-stress row fails on the comparator's own bootstrapped input switches, which the bench judges since this run. The join gate dips below ground at turn-on, the cascode lags at turn-off, and the plates return to the sampling state while the comparator is still joined. Three changes to the switch were simulated, and each either left the stress over 100 mV or broke the join-error row (doc/design_notes.rst, comparator). The drawn array passes DRC (KLayout and Magic) and LVS. Its array-side parasitic is 3.34 fF a side, and its unit is 22.03 fF at tt as the model's extraction measures it. The converter coded 119, 320, 514, 640, 896 and 904 at tt and ff_cold, 118, 320, 514, 640, 896 and 904 at ss_hot, and 119, 320, 514, 639, 897 and 905 at ss_cold, in 239 to 257 s of ngspice a corner on the extraction, and the model coded 118, 320, 514, 640, 897 and 905 at every corner. The gain error of the converter's straight line is 0.08 to 0.70 LSB at full scale, and VCM at the start of a conversion sits 0.81 to 0.86 mV off its idle value. The average switching energy of the sequence is 2.94 Cu VREF^2 on an ideal array and 3.93 to 3.99 Cu VREF^2 with the measured capacitances (model). The model bench took 61 to 67 s a run and the flow 171 s on 2 cores. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and every row held there (doc/crossings.rst).
 
 ## Use
 
@@ -80,10 +87,13 @@ The readings file is CSV with the columns die, code, vcm_v and vref_v. Any bad i
 | path | contents |
 |---|---|
 | cells/ | one SPICE file for each block; dac_array.sp, vcm_ladder.sp and sar_adc.sp are written by the scripts in scripts/ |
-| scripts/ | netlist generators, the Magic script that draws the DAC unit array, and its plot |
+| scripts/ | netlist generators, the Magic script that draws the DAC unit array, its plot, and the datasheet's curves |
 | crossings/ | the configuration of the crossing runs, which CI does not run |
 | rtl/ | sar_control.sv, the conversion control, and its d_cosim wrapper |
+| model/ | the real-number model, its harness, its ideal parameter file, and the block simulations that give its parameters |
+| flow/ | the OpenROAD flow configuration, constraints and script of the conversion control |
+| trim/ | the production trim (Python), with its simulator and test-floor readers and its command line |
 | benches/ | ngspice decks and command benches, the measurement library, and the logic bench |
 | signoff/ | the configurations of the macro and the drawn array, their locked limits and the pending list |
-| doc/ | switching sequence, design review, design notes, crossing runs and the array plot |
+| doc/ | datasheet and its curves, switching sequence, design review, design notes and crossing runs |
 | tests/ | tests of the measurement code, their cases, and planted faults |
