@@ -301,6 +301,8 @@ VCM is read against the bench's VREF/2 on each die at 27 C, and the ladder code 
 Curves
 ------
 
+The curves are drawn by scripts/plot_datasheet.py (`make plots`) from the run folders of the CI run above, and the array by scripts/plot_layout.py (`make layout-plot`).
+
 .. figure:: dac_array.png
 
    The drawn DAC unit array (Magic, KLayout rendering), both sides with their ring of dummy units.
