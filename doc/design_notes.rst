@@ -78,7 +78,7 @@ Comparator
 - The offset bench's plate check tripped at 0.75 V at ff and 125 C on kickback at its read time, 17 ns after the edge. It reads the plates before the edge.
 
 - Once the device-stress bench judged the comparator's own input switches, they exceeded the local rails by 124 mV at tt, 165 mV at ss_hot, 250 mV at ss_cold and 188 mV at ff_cold. The join gate and gate_low dip to -0.10 V at turn-on, because release and join switch within 50 ps and pass_gate falls while the gate pull-down still lets go. At turn-off the w=0.42 cascode lags the pull-down (drain-source 1.87 V at ss_cold). The plates return to the sampling state with preset while the comparator is still joined, so the low plate dips to -0.32 V and pulls boot_bot below ground under xpasson, whose gate sits at vdda.
-- Three changes to the switch were tried and none is in the cell. With gate_low held at vdda while joined, a w=1.26 lvt cascode, xpasson driven by a 2 to 9 ns start pulse and a w=0.84 device from boot_bot to the plate, the stress was 61 to 91 mV at the four corners, but the join error rose to 898 to 1099 uV against the 586 uV row. The same with the plate device at w=0.42 gave 607 to 779 uV of join error at tt and ff_cold. Without the plate device the join error fell to 118 to 143 uV at all four corners, but the stress was 124 to 194 mV. The device from boot_bot to the plate shares charge with the plate at the join, and the plate return needs another way to keep boot_bot near a falling plate, such as parting the comparator when preset rises.
+- Four changes to the switch were tried and none is in the cell. With gate_low held at vdda while joined, a w=1.26 lvt cascode, xpasson driven by a 2 to 9 ns start pulse and a w=0.84 device from boot_bot to the plate, the stress was 61 to 91 mV at the four corners, but the join error rose to 898 to 1099 uV against the 586 uV row. The same with the plate device at w=0.42 gave 607 to 779 uV of join error at tt and ff_cold. Without the plate device the join error fell to 118 to 143 uV at all four corners, but the stress was 124 to 194 mV. The device from boot_bot to the plate shares charge with the plate at the join. A fourth change, the version without the plate device with the comparator's sample pin driven by preset, which rises a cycle before sample, left 124 to 196 mV: the comparator then parts on the same edge on which the plates return, and xswitch's gate stands 0.16 to 0.20 V over the local rails at that edge (500.3 to 500.6 ns). Keeping boot_bot near a falling plate without sharing charge at the join, or parting the comparator well before the plates return, is still open.
 
 VCM ladder
 ----------

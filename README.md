@@ -51,7 +51,7 @@ The figures below come from the CI run of 2026-12-25 at commit 5dde937 (.ci/run 
 | reset test, edges with an unknown output | 0 | 0 of 153 | | | | logic (Icarus) |
 | routed conversion control: violations, setup and hold slack | 0, at least 0 ns | 0, 0.227 ns (slow), 0.147 ns (fast) | | | | flow |
 
-The device-stress row fails on the comparator's own bootstrapped input switches, which the bench judges since this run. The join gate dips below ground at turn-on, the cascode lags at turn-off, and the plates return to the sampling state while the comparator is still joined. Three changes to the switch were simulated, and each either left the stress over 100 mV or broke the join-error row (doc/design_notes.rst, comparator). The drawn array passes DRC (KLayout and Magic) and LVS. Its array-side parasitic is 3.34 fF a side, and its unit is 22.03 fF at tt as the model's extraction measures it. The converter coded 119, 320, 514, 640, 896 and 904 at tt and ff_cold, 118, 320, 514, 640, 896 and 904 at ss_hot, and 119, 320, 514, 639, 897 and 905 at ss_cold, in 239 to 257 s of ngspice a corner on the extraction, and the model coded 118, 320, 514, 640, 897 and 905 at every corner. The gain error of the converter's straight line is 0.08 to 0.70 LSB at full scale, and VCM at the start of a conversion sits 0.81 to 0.86 mV off its idle value. The average switching energy of the sequence is 2.94 Cu VREF^2 on an ideal array and 3.93 to 3.99 Cu VREF^2 with the measured capacitances (model). The model bench took 61 to 67 s a run and the flow 171 s on 2 cores. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and every row held there (doc/crossings.rst).
+The device-stress row fails on the comparator's own bootstrapped input switches, which the bench judges since this run. The join gate dips below ground at turn-on, the cascode lags at turn-off, and the plates return to the sampling state while the comparator is still joined. Four changes to the switch were simulated, and each either left the stress over 100 mV or broke the join-error row (doc/design_notes.rst, comparator). The drawn array passes DRC (KLayout and Magic) and LVS. Its array-side parasitic is 3.34 fF a side, and its unit is 22.03 fF at tt as the model's extraction measures it. The converter coded 119, 320, 514, 640, 896 and 904 at tt and ff_cold, 118, 320, 514, 640, 896 and 904 at ss_hot, and 119, 320, 514, 639, 897 and 905 at ss_cold, in 239 to 257 s of ngspice a corner on the extraction, and the model coded 118, 320, 514, 640, 897 and 905 at every corner. The gain error of the converter's straight line is 0.08 to 0.70 LSB at full scale, and VCM at the start of a conversion sits 0.81 to 0.86 mV off its idle value. The average switching energy of the sequence is 2.94 Cu VREF^2 on an ideal array and 3.93 to 3.99 Cu VREF^2 with the measured capacitances (model). The model bench took 61 to 67 s a run and the flow 171 s on 2 cores. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and every row held there (doc/crossings.rst).
 
 ## Use
 
