@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from trim import TrimError, error_mv, figures, search  # noqa: E402
+from trim import TrimError, error_mv, error_pct, figures, search  # noqa: E402
 from trim.simulator import simulator  # noqa: E402
 
 # the code chosen at the corner's temperature, read again at both ends of the range
@@ -34,7 +34,7 @@ def main():
             read = simulator(folder, header, netlist, logic_high, temperature=temperature, name=f"trim_{name}")
             reading = read([code])[code]
             result[f"{name}_residual_mv"] = error_mv(reading)
-            result[f"{name}_error_pct"] = abs(error_mv(reading)) / (reading[1] / 2 * 1000) * 100
+            result[f"{name}_error_pct"] = error_pct(reading)
     except (TrimError, ValueError, OSError) as error:
         print(f"vcm trim failed: {error}", file=sys.stderr)
         return 1

@@ -18,6 +18,12 @@ def error_mv(reading):
     return (vcm - vref / 2) * 1000
 
 
+def error_pct(reading):
+    """Error of VCM against VREF/2 in percent of VREF/2."""
+    vref = reading[1]
+    return abs(error_mv(reading)) / (vref / 2 * 1000) * 100
+
+
 def check_reading(code, reading):
     if code not in CODES:
         raise TrimError(f"trim code {code} is outside 0 to 31")
@@ -97,6 +103,5 @@ def search(read):
 def figures(readings):
     errors = {code: error_mv(reading) for code, reading in readings.items()}
     code, error, step = choose(errors)
-    half_vref_mv = readings[code][1] / 2 * 1000
-    return {"error_pct": abs(error) / half_vref_mv * 100, "untrimmed_error_mv": errors[MID_CODE],
+    return {"error_pct": error_pct(readings[code]), "untrimmed_error_mv": errors[MID_CODE],
             "trim_code": code, "residual_mv": error, "trim_step_mv": step}

@@ -74,7 +74,7 @@ def parse_readings(text, codes):
 
 def simulator(folder, header, netlist, logic_high, command=("ngspice", "-b"), temperature=None, name="trim"):
     """A read(codes) function that runs one ngspice process a round in folder."""
-    rounds = iter(range(1, MAX_ROUNDS + 2))
+    rounds = iter(range(1, MAX_ROUNDS + 1))
 
     def read(codes):
         number = next(rounds)
