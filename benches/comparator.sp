@@ -55,13 +55,13 @@ ctop_p top_p 0 {ctop}
 ctop_n top_n 0 {ctop}
 
 * sampling ends 15.6 ns before the first clock edge
-* The series source holds sample low for the noise run, which needs the
+* The series source holds compare high for the noise run, which needs the
 * switches joined at the operating point.
-vsample_dut sample_dut_source sample_dut_mid pwl(0 {vddd} 3.9n {vddd} 4.9n 0)
-vsample_noise sample_dut_mid 0 0
-xsample_dut sample_dut_source 0 0 vddd vddd sample_dut sky130_fd_sc_hd__buf_2
-cwire_sample_dut sample_dut 0 3f
-xdut top_p top_n clk_cmp sample_dut vcm vbias outp outn vdda 0 comparator
+vcompare_dut compare_dut_source compare_dut_mid pwl(0 0 3.9n 0 4.9n {vddd})
+vcompare_noise compare_dut_mid 0 0
+xcompare_dut compare_dut_source 0 0 vddd vddd compare_dut sky130_fd_sc_hd__buf_2
+cwire_compare_dut compare_dut 0 3f
+xdut top_p top_n clk_cmp compare_dut vcm vbias outp outn parted vdda 0 comparator
 
 * logic loads
 xload_p outp 0 0 vddd vddd logic_p sky130_fd_sc_hd__buf_2
@@ -82,6 +82,11 @@ vsample sample_source 0 pwl(0 0 10n 0 11n {vddd} 50n {vddd} 51n 0 110n 0 111n {v
 + 350n {vddd} 351n 0 410n 0 411n {vddd})
 xsample sample_source 0 0 vddd vddd sample_join sky130_fd_sc_hd__buf_2
 cwire_sample sample_join 0 6f
+* compare rises where sample falls and falls a cycle before sample rises, as from the control
+vcompare compare_source 0 pwl(0 0 10n 0 50n 0 51n {vddd} 80n {vddd} 81n 0 150n 0 151n {vddd}
++ 180n {vddd} 181n 0 250n 0 251n {vddd} 280n {vddd} 281n 0 350n 0 351n {vddd} 380n {vddd} 381n 0)
+xcompare compare_source 0 0 vddd vddd compare_join sky130_fd_sc_hd__buf_2
+cwire_compare compare_join 0 3f
 * inputs of +1.2, -1.2, +0.3 and -0.6 V, changed while tracking
 vin_p in_source_p 0 pwl(0 1.2 120n 1.2 122n 0 220n 0 222n 0.6 320n 0.6 322n 0.45)
 vin_n in_source_n 0 pwl(0 0 120n 0 122n 1.2 220n 1.2 222n 0.3 320n 0.3 322n 1.05)
@@ -109,7 +114,7 @@ cref_p ref_p bottom_ref_p {ctop}
 cref_n ref_n bottom_ref_n {ctop}
 vprobe_p join_p probe_p 0
 vprobe_n join_n probe_n 0
-xjoin probe_p probe_n 0 sample_join vcm vbias outp_join outn_join vdda_join 0 comparator
+xjoin probe_p probe_n 0 compare_join vcm vbias outp_join outn_join parted_join vdda_join 0 comparator
 cout_p outp_join 0 5f
 cout_n outn_join 0 5f
 
@@ -119,22 +124,22 @@ set num_threads=1
 * noise from .noise with the latch in reset at the 0.30 V common mode
 * The latch is silent in ngspice, so its noise is left out of this estimate.
 op
-let sample_low = -v(digital)
-alter vsample_noise dc = $&sample_low
+let compare_high = v(digital)
+alter vcompare_noise dc = $&compare_high
 ac dec 10 1k 10k
 let preamp_gain = vm(xdut.pre_p, xdut.pre_n)[0]
 set gain_at_dc = "$&preamp_gain"
 noise v(xdut.pre_p, xdut.pre_n) vdac_p dec 20 1k 10g
 let noise_mv = onoise_total / $gain_at_dc * 1e3
 set noise_value = "$&noise_mv"
-alter vsample_noise dc = 0
+alter vcompare_noise dc = 0
 
-save clk_cmp outp outn supply vmeter#branch digital vcm sample_join in_p in_n join_p join_n
+save clk_cmp outp outn supply vmeter#branch digital vcm sample_join compare_join in_p in_n join_p join_n
 + ref_p ref_n xswitch_p.gate xswitch_n.gate xjoin.gate_p xjoin.gate_n xjoin.xjoin_p.gate
 + xjoin.xjoin_n.gate xjoin.hold vprobe_p#branch vprobe_n#branch
 tran 2p 420n 0 20p
 
-* join: sample falling, switches opened and closed, hold released
+* join: compare rising, switches opened and closed, hold released, and the part when compare falls
 let differential = vector(4)
 let differential[0] = 1.2
 let differential[1] = -1.2
@@ -166,7 +171,7 @@ let k = 0
 while k < 4
   let start = 100n * k + 48n
   let window = (time ge start) and (time lt start + 60n)
-  let fall = vecmin(time + 1 * (1 - (window and (v(sample_join) lt half_digital))))
+  let fall = vecmin(time + 1 * (1 - (window and (v(compare_join) gt half_digital))))
   let after = window and (time ge fall)
   let opened_p = vecmin(time + 1 * (1 - (after and (1 - sampling_p))))
   let opened_n = vecmin(time + 1 * (1 - (after and (1 - sampling_n))))
@@ -176,8 +181,8 @@ while k < 4
   end
   let joined = vecmin(time + 1 * (1 - (after and conducting)))
   let released = vecmin(time + 1 * (1 - (after and (1 - holding))))
-  let rise_window = (time ge start + 60n) and (time lt start + 72n)
-  let rise = vecmin(time + 1 * (1 - (rise_window and (v(sample_join) gt half_digital))))
+  let rise_window = (time ge start + 30n) and (time lt start + 42n)
+  let rise = vecmin(time + 1 * (1 - (rise_window and (v(compare_join) lt half_digital))))
   let after_rise = rise_window and (time ge rise)
   let parted = vecmin(time + 1 * (1 - (after_rise and (1 - conducting))))
   let held = vecmin(time + 1 * (1 - (after_rise and holding)))
@@ -189,7 +194,7 @@ while k < 4
     let margin = joined - opened
     let gap_fall = joined - released
     let gap_rise = held - parted
-    echo "conversion $&k: joined $&delay s after sample fell, $&margin s after the sampling switches opened"
+    echo "conversion $&k: joined $&delay s after compare rose, $&margin s after the sampling switches opened"
     echo "conversion $&k: hold released $&gap_fall s before the join, back $&gap_rise s after it"
     if delay gt delay_worst
       let delay_worst = delay

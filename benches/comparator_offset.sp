@@ -41,10 +41,10 @@ ctop_p top_p 0 {ctop}
 ctop_n top_n 0 {ctop}
 
 * sampling ends before the first clock edge, then joined for the whole run
-vsample sample_source 0 pwl(0 {vddd} 3.9n {vddd} 4.9n 0)
-xsample sample_source 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-cwire_sample sample 0 3f
-xdut top_p top_n clk_cmp sample vcm vbias outp outn vdda 0 comparator
+vcompare compare_source 0 pwl(0 0 3.9n 0 4.9n {vddd})
+xcompare compare_source 0 0 vddd vddd compare sky130_fd_sc_hd__buf_2
+cwire_compare compare 0 3f
+xdut top_p top_n clk_cmp compare vcm vbias outp outn parted vdda 0 comparator
 
 * logic loads
 xload_p outp 0 0 vddd vddd logic_p sky130_fd_sc_hd__buf_2

@@ -75,9 +75,9 @@ for {set i 1} {$i < [llength $codes]} {incr i} {
     lappend negative [nano $change] [lindex $negative end] [nano [expr {$change + 2e-9}]] [expr {$vref / 2 - $input / 2}]
 }
 
-set logic_in {clk_q rst_q outp_q outn_q}
-set logic_out [concat {sample_q preset_q clk_cmp_q} [bus ctl_p_q 17 0] [bus ctl_n_q 17 0] [bus code_q 9 0] valid_q]
-set driven [lmap net [concat {sample preset clk_cmp} [bus ctl_p 17 0] [bus ctl_n 17 0]] {string cat $net _d}]
+set logic_in {clk_q rst_q outp_q outn_q parted_q}
+set logic_out [concat {sample_q preset_q compare_q clk_cmp_q cancel_first_q cancel_extra_q} [bus ctl_p_q 17 0] [bus ctl_n_q 17 0] [bus code_q 9 0] valid_q]
+set driven [lmap net [concat {sample preset compare clk_cmp cancel_first cancel_extra} [bus ctl_p 17 0] [bus ctl_n 17 0]] {string cat $net _d}]
 
 set deck [list "* converter at $corner" \
     ".include \"$header\"" \
@@ -115,16 +115,16 @@ set deck [list "* converter at $corner" \
     "vtrim0 trim0 0 0" \
     "" \
     "* converter" \
-    "xadc inp inn vref trim4 trim3 trim2 trim1 trim0 [join $driven { }] outp_d outn_d vdda vddd 0 sar_adc" \
+    "xadc inp inn vref trim4 trim3 trim2 trim1 trim0 [join $driven { }] outp_d outn_d parted_d vdda vddd 0 sar_adc" \
     "" \
     "* conversion control" \
-    "ato_logic \[clk rst outp_d outn_d\] \[[join $logic_in { }]\] to_logic" \
+    "ato_logic \[clk rst outp_d outn_d parted_d\] \[[join $logic_in { }]\] to_logic" \
     ".model to_logic adc_bridge in_low=\{vddd/2\} in_high=\{vddd/2\} rise_delay=50p fall_delay=50p" \
     "alogic \[[join $logic_in { }]\] \[[join $logic_out { }]\] control" \
     ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./sar_control_cosim.vvp\"\] delay=400p" \
-    "ato_cells \[[join [lrange $logic_out 0 38] { }]\] \[[join $driven { }]\] to_cells" \
+    "ato_cells \[[join [lrange $logic_out 0 [expr {[llength $driven] - 1}]] { }]\] \[[join $driven { }]\] to_cells" \
     ".model to_cells dac_bridge out_low=0 out_high=\{vddd\} out_undef=0 t_rise=150p t_fall=150p" \
-    "aprobe \[[join [lrange $logic_out 39 end] { }]\] \[[join [concat [bus code 9 0] valid] { }]\] to_probe" \
+    "aprobe \[[join [lrange $logic_out [llength $driven] end] { }]\] \[[join [concat [bus code 9 0] valid] { }]\] to_probe" \
     ".model to_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p" \
     "" \
     ".control" \

@@ -48,6 +48,7 @@ rgrid grid 0 1meg
 * output cells of the logic
 xdrv_sample phase_d 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 xdrv_preset phase_d 0 0 vddd vddd preset sky130_fd_sc_hd__buf_2
+xdrv_compare phase_d 0 0 vddd vddd compare sky130_fd_sc_hd__inv_2
 xdrv_clk clk_d 0 0 vddd vddd clk_cmp sky130_fd_sc_hd__buf_2
 xdrv_high high_d 0 0 vddd vddd ctl_high sky130_fd_sc_hd__buf_2
 xdrv_low low_d 0 0 vddd vddd ctl_low sky130_fd_sc_hd__buf_2
@@ -64,7 +65,7 @@ xdrv_ctl_p1 move_d 0 0 vddd vddd ctl_p1 sky130_fd_sc_hd__buf_2
 xsample_p inp top_p sample vdda 0 bootstrap_switch
 xsample_n inn top_n sample vdda 0 bootstrap_switch
 xdac top_p top_n ctl_low ctl_high ctl_p15 ctl_low ctl_p13 ctl_low ctl_p11 ctl_low ctl_p9 ctl_low ctl_p7 ctl_low ctl_p5 ctl_low ctl_p3 ctl_low ctl_p1 ctl_low ctl_low ctl_high ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low preset vref vcm vdda 0 dac
-xcmp top_p top_n clk_cmp sample vcm vbias outp outn vdda 0 comparator
+xcmp top_p top_n clk_cmp compare vcm vbias outp outn parted vdda 0 comparator
 cw_route_p top_p 0 2f
 cw_route_n top_n 0 2f
 
@@ -87,7 +88,7 @@ rcap_mid_p1 cap_mid_p1 0 1g
 rcap_mid_p0 cap_mid_p0 0 1g
 rcap_mid_n1 cap_mid_n1 0 1g
 rcap_mid_n0 cap_mid_n0 0 1g
-xcap_cmp cap_top cap_ref ctl_low ctl_low vcm vbias cap_outp cap_outn vdda 0 comparator
+xcap_cmp cap_top cap_ref ctl_low ctl_high vcm vbias cap_outp cap_outn cap_parted vdda 0 comparator
 cw_route_cap cap_top 0 2f
 
 .control

@@ -28,13 +28,17 @@ rinn inn_source inn 100
 
 * logic outputs with the edges of the conversion control
 * Preset rises a cycle before sample, both fall at the hold edge, and the plates return
-* to the sampling state with preset. The higher side drops its plates to vcm and its
+* to the sampling state with preset. Compare rises at the hold edge and falls a cycle
+* before preset. The higher side drops its plates to vcm and its
 * half units to ground, and the lower side raises its msb, as in a conversion.
 vsample sample_d 0 pwl(0 0 51.25n 0 51.4n {vddd} 150n {vddd} 150.15n 0 531.25n 0 531.4n {vddd}
 + 650n {vddd} 650.15n 0 1031.25n 0 1031.4n {vddd} 1150n {vddd} 1150.15n 0)
 vpreset preset_d 0 pwl(0 0 20n 0 20.15n {vddd} 150n {vddd} 150.15n 0 500n 0 500.15n {vddd}
 + 650n {vddd} 650.15n 0 1000n 0 1000.15n {vddd} 1150n {vddd} 1150.15n 0)
 vclock clk_cmp_d 0 0
+vcompare compare_d 0 pwl(0 0 150n 0 150.15n {vddd} 468.75n {vddd} 468.9n 0 650n 0 650.15n {vddd}
++ 968.75n {vddd} 968.9n 0 1150n 0 1150.15n {vddd})
+vcancel cancel_d 0 0
 vp_msb_ref p_msb_ref 0 pwl(0 0 212.5n 0 212.65n {vddd} 500n {vddd} 500.15n 0)
 vp_msb_gnd p_msb_gnd 0 pwl(0 {vddd} 212.5n {vddd} 212.65n 0 500n 0 500.15n {vddd})
 vp_ref p_ref 0 pwl(0 {vddd} 681.25n {vddd} 681.4n 0 1000n 0 1000.15n {vddd})
@@ -56,10 +60,10 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * converter without its logic
-xadc inp inn vref trim4 trim3 trim2 trim1 trim0 sample_d preset_d clk_cmp_d
+xadc inp inn vref trim4 trim3 trim2 trim1 trim0 sample_d preset_d compare_d clk_cmp_d cancel_d cancel_d
 + p_msb_ref p_msb_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_ref p_gnd p_half_ref p_half_gnd p_half_ref p_half_gnd
 + n_msb_ref n_msb_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_ref n_gnd n_half_ref n_half_gnd n_half_ref n_half_gnd
-+ outp_d outn_d vdda vddd 0 sar_adc
++ outp_d outn_d parted_d vdda vddd 0 sar_adc
 
 * the middle nodes start preset, as after every conversion
 .ic v(xadc.xdac.mid_p1)=0 v(xadc.xdac.mid_p0)=0 v(xadc.xdac.mid_n1)=0 v(xadc.xdac.mid_n0)=0

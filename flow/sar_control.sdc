@@ -6,7 +6,7 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 
 # comparator clock
 # The comparator strobe leaves through the clk_cmp port. The generated clock is combinational so
-# that its latency never runs through the cmp_en register.
+# that its latency never runs through the compare register.
 create_generated_clock -name clk_cmp -combinational -source [get_ports clk] [get_ports clk_cmp]
 
 # derate
@@ -30,18 +30,26 @@ set_input_delay -clock clk_cmp -min 0.3 [get_ports {outp outn}]
 set_input_delay -clock clk -max 2.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.5 [get_ports rst_n]
 
+# comparator parted
+# parted follows compare, which moves on the falling edge, by 1 to 5 ns. It reaches the search
+# registers only through their reset, which it can assert only while rst_n is low, and it is high
+# and steady long before the synchroniser releases rst_n, so its paths are not timed.
+set_input_delay -clock clk -clock_fall -max 5.0 [get_ports parted]
+set_input_delay -clock clk -clock_fall -min 1.0 [get_ports parted]
+set_false_path -from [get_ports parted]
+
 # switch controls and code
 # The outputs change on the falling edge, and the DAC must settle before the next strobe. The
 # settling limit of 12 ns counts from the output of the kit buffer, which takes 0.3 ns more.
 # The strobe is taken at the clk pin, which is earlier than at the comparator.
-set data_outputs [get_ports {sample preset ctl_p[*] ctl_n[*] code[*] valid}]
+set data_outputs [get_ports {sample preset compare cancel_first cancel_extra ctl_p[*] ctl_n[*] code[*] valid}]
 set_output_delay -clock clk -max 12.3 $data_outputs
 set_output_delay -clock clk -min 0.0 $data_outputs
 
 # comparator clock gate
-# clk_cmp is clk through a plain and2 with cmp_en, which moves on the falling edge of clk, and no
+# clk_cmp is clk through a plain and2 with compare, which moves on the falling edge of clk, and no
 # dlclkp is used. OpenSTA infers clock-gating checks only where the gated clock reaches a register,
-# and this one reaches only the port, so the same two checks are set as data checks: cmp_en must
+# and this one reaches only the port, so the same two checks are set as data checks: compare must
 # settle before clk rises at the gate and must hold until clk has fallen there.
 proc comparator_gate_pins {} {
     set driver [get_pins -of_objects [get_nets clk_cmp] -filter "direction == output"]
@@ -80,5 +88,5 @@ set_data_check -fall_from $gate_clock -to $gate_enable -hold 0.0
 set_multicycle_path -setup 1 -through $gate_enable
 set_multicycle_path -hold -1 -through $gate_enable
 
-# cmp_en reaches clk_cmp only while clk is low, where the gate holds it at 0
+# compare reaches clk_cmp only while clk is low, where the gate holds it at 0
 set_false_path -through $gate_enable -to [get_ports clk_cmp]

@@ -3,11 +3,13 @@
 module sar_model (
     input  logic        sample,
     input  logic        preset,
+    input  logic        compare,
     input  logic        clk_cmp,
     input  logic [17:0] ctl_p,
     input  logic [17:0] ctl_n,
     output logic        outp,
-    output logic        outn
+    output logic        outn,
+    output logic        parted
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
@@ -551,6 +553,9 @@ module sar_model (
     end
     return difference;
   endfunction
+
+  // the comparator's hold returns about 2 ns after compare falls
+  assign #2 parted = ~compare;
 
   always @(posedge sample) start_sampling();
   always @(negedge sample) end_sampling();

@@ -8,12 +8,12 @@ module tb_model;
 
   logic clk = 1'b0;
   logic rst_n;
-  logic outp, outn, sample, preset, clk_cmp, valid;
+  logic outp, outn, parted, sample, preset, compare, clk_cmp, cancel_first, cancel_extra, valid;
   logic [17:0] ctl_p, ctl_n;
   logic [9:0] code;
 
   sar_control control (.*);
-  sar_model model (.sample, .preset, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn);
+  sar_model model (.sample, .preset, .compare, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn, .parted);
 
   always #(PERIOD / 2) clk = ~clk;
 

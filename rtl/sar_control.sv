@@ -5,9 +5,13 @@ module sar_control (
     input  logic        rst_n,
     input  logic        outp,
     input  logic        outn,
+    input  logic        parted,
     output logic        sample,
     output logic        preset,
+    output logic        compare,
     output logic        clk_cmp,
+    output logic        cancel_first,
+    output logic        cancel_extra,
     output logic [17:0] ctl_p,
     output logic [17:0] ctl_n,
     output logic [9:0]  code,
@@ -28,7 +32,6 @@ module sar_control (
   logic [3:0]  cycle;
   phase_t      phase;
   logic        converting;
-  logic        cmp_en;
   logic        sign;
   logic [9:0]  threshold;
   logic [2:0]  plate;
@@ -42,8 +45,36 @@ module sar_control (
     else        cycle <= cycle + 4'd1;
   end
 
-  // The comparator resets while clk is low, and cmp_en only moves on the falling edge, so the gate cannot glitch.
-  assign clk_cmp = clk & cmp_en;
+  // The comparator resets while clk is low, and compare only moves on the falling edge, so the gate cannot glitch.
+  assign clk_cmp = clk & compare;
+
+  // A reset parts the comparator at once, but the plates return only once the comparator reports
+  // that it has parted, because plates that swing under joined input switches overstress them.
+  // Until then the search holds its state.
+  logic plates_rst_n;
+  assign plates_rst_n = rst_n | ~parted;
+
+  logic [9:0] search_code;
+  assign search_code = sign ? {1'b1, magnitude} : {1'b0, ~magnitude};
+
+  // compare and the result
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      compare <= 1'b0;
+      code    <= '0;
+      valid   <= 1'b0;
+    end else begin
+      if (cycle == HOLD_CYCLE) compare <= 1'b1;
+      if (cycle == LAST_CYCLE) valid <= 1'b0;
+      if (cycle == OUTPUT_CYCLE) begin
+        code    <= search_code;
+        valid   <= 1'b1;
+        compare <= 1'b0;
+      end
+      if (converting && phase == BINARY && plate == 3'd0 && cycle > HOLD_CYCLE && cycle < OUTPUT_CYCLE)
+        compare <= 1'b0;
+    end
+  end
 
   logic positive;
   logic higher;
@@ -58,46 +89,38 @@ module sar_control (
     return 10'd1 << (index - 3'd1);
   endfunction
 
-  logic [9:0] search_code;
-  assign search_code = sign ? {1'b1, magnitude} : {1'b0, ~magnitude};
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sample     <= 1'b1;
-      preset     <= 1'b1;
-      cmp_en     <= 1'b0;
-      converting <= 1'b0;
-      phase      <= SIGN;
-      sign       <= 1'b0;
-      threshold  <= '0;
-      plate      <= '0;
-      magnitude  <= '0;
-      code       <= '0;
-      valid      <= 1'b0;
+  // search
+  always_ff @(negedge clk or negedge plates_rst_n) begin
+    if (!plates_rst_n) begin
+      sample       <= 1'b1;
+      preset       <= 1'b1;
+      converting   <= 1'b0;
+      phase        <= SIGN;
+      sign         <= 1'b0;
+      threshold    <= '0;
+      plate        <= '0;
+      magnitude    <= '0;
+      cancel_first <= 1'b0;
+      cancel_extra <= 1'b0;
       for (int i = 0; i < 9; i++) begin
         level_p[i] <= (i == 8) ? GND : VREF;
         level_n[i] <= (i == 8) ? GND : VREF;
       end
-    end else begin
+    end else if (rst_n) begin
       if (cycle == HOLD_CYCLE) begin
         sample     <= 1'b0;
         preset     <= 1'b0;
-        cmp_en     <= 1'b1;
         converting <= 1'b1;
         phase      <= SIGN;
       end
 
-      if (cycle == LAST_CYCLE) begin
-        sample <= 1'b1;
-        valid  <= 1'b0;
-      end
+      if (cycle == LAST_CYCLE) sample <= 1'b1;
 
       if (cycle == OUTPUT_CYCLE) begin
-        code       <= search_code;
-        valid      <= 1'b1;
-        preset     <= 1'b1;
-        cmp_en     <= 1'b0;
-        converting <= 1'b0;
+        preset       <= 1'b1;
+        converting   <= 1'b0;
+        cancel_first <= 1'b0;
+        cancel_extra <= 1'b0;
         for (int i = 0; i < 9; i++) begin
           level_p[i] <= (i == 8) ? GND : VREF;
           level_n[i] <= (i == 8) ? GND : VREF;
@@ -108,7 +131,8 @@ module sar_control (
         case (phase)
           // the higher side drops its non-MSB plates to VCM, a quarter of VREF
           SIGN: begin
-            sign <= positive;
+            sign         <= positive;
+            cancel_first <= 1'b1;
             for (int i = 0; i < 8; i++) begin
               if (positive) level_p[i] <= VCM;
               else          level_n[i] <= VCM;
@@ -141,6 +165,7 @@ module sar_control (
               threshold <= 10'd448;
               plate     <= 3'd6;
             end else begin
+              cancel_extra <= 1'b1;
               for (int i = 0; i < 8; i++) begin
                 if (sign) level_n[i] <= VCM;
                 else      level_p[i] <= VCM;
@@ -155,7 +180,6 @@ module sar_control (
           BINARY: begin
             if (plate == 3'd0) begin
               magnitude  <= threshold[8:0] - 9'd1 + {8'd0, higher};
-              cmp_en     <= 1'b0;
               converting <= 1'b0;
             end else begin
               if (higher == sign) level_p[plate] <= one_down(level_p[plate]);

@@ -7,12 +7,12 @@ module tb_sar_control;
 
   logic clk = 1'b0;
   logic rst_n;
-  logic outp, outn, sample, preset, clk_cmp, valid;
+  logic outp, outn, parted, sample, preset, compare, clk_cmp, cancel_first, cancel_extra, valid;
   logic [17:0] ctl_p, ctl_n;
   logic [9:0] code;
 
   sar_control dut (.*);
-  sar_model model (.sample, .preset, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn);
+  sar_model model (.sample, .preset, .compare, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn, .parted);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -39,7 +39,17 @@ module tb_sar_control;
     endcase
   endfunction
 
+  // plates return only once compare has fallen and the comparator has parted
+  int returns = 0;
+
   always @(ctl_p or ctl_n) begin
+    if (preset && (ctl_p !== last_p || ctl_n !== last_n)) begin
+      returns++;
+      if (compare !== 1'b0 || parted !== 1'b1) begin
+        $display("FAIL plates returned at %0.3f ns with compare %b and parted %b", $realtime, compare, parted);
+        failures++;
+      end
+    end
     if (!sample && !preset) begin
       for (int i = 0; i < 9; i++) begin
         if (rank(ctl_p[2*i+1 -: 2]) < 0 || rank(ctl_n[2*i+1 -: 2]) < 0) begin
@@ -129,11 +139,26 @@ module tb_sar_control;
     void'($urandom(seed));
     repeat (500) convert((($urandom() % 2000000) / 1000000.0 - 1.0) * 0.999 * vref);
 
+    // a reset in the middle of a search, after each number of decisions, then one conversion
+    for (int n = 1; n <= 10; n++) begin
+      model.drive_dc(((n % 2) ? 0.6 : -0.6) * vref);
+      @(negedge sample);
+      repeat (n) @(posedge clk_cmp);
+      #(PERIOD / 8);
+      rst_n = 1'b0;
+      #(2 * PERIOD);
+      @(negedge clk);
+      #(PERIOD / 4);
+      rst_n = 1'b1;
+      convert((37 * n - 300.5) * lsb);
+    end
+
     if (model.errors != 0) begin
       $display("FAIL %0d errors in the model", model.errors);
       failures++;
     end
     $display("conversions_checked = %0d", checked);
+    $display("plate_returns_checked = %0d", returns);
     $display("failures = %0d", failures);
     $finish;
   end

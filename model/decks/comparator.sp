@@ -43,13 +43,16 @@ vmeter_p top_p pin_p 0
 vmeter_n top_n pin_n 0
 
 * sampling ends 5 ns into the run
-* The series source holds sample low for the noise runs, which need the
+* The series source holds compare high for the noise runs, which need the
 * switches joined at the operating point.
-vsample sample_source sample_mid pwl(0 {vddd} 3.9n {vddd} 4.9n 0)
-vsample_noise sample_mid 0 0
+vsample sample_source 0 pwl(0 {vddd} 3.9n {vddd} 4.9n 0)
 xsample sample_source 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 cwire_sample sample 0 3f
-xdut pin_p pin_n clk_cmp sample vcm vbias outp outn vdda 0 comparator
+vcompare compare_source compare_mid pwl(0 0 3.9n 0 4.9n {vddd})
+vcompare_noise compare_mid 0 0
+xcompare compare_source 0 0 vddd vddd compare sky130_fd_sc_hd__buf_2
+cwire_compare compare 0 3f
+xdut pin_p pin_n clk_cmp compare vcm vbias outp outn parted vdda 0 comparator
 
 * logic loads
 xload_p outp 0 0 vddd vddd logic_p sky130_fd_sc_hd__buf_2
@@ -69,8 +72,8 @@ set num_threads=1
 * they are furthest on. Above 0.5 V they near their threshold at ss_cold and
 * ff_cold and add noise that a boosted switch does not.
 op
-let sample_low = -v(digital)
-alter vsample_noise dc = $&sample_low
+let compare_high = v(digital)
+alter vcompare_noise dc = $&compare_high
 alter vcommon_p dc = @noise_common@
 alter vcommon_n dc = @noise_common@
 op
@@ -84,7 +87,7 @@ set gain_at_dc = "$&gain"
 noise v(xdut.pre_p, xdut.pre_n) vcommon_p dec 20 1k 10g
 let noise_mv = onoise_total / $gain_at_dc * 1e3
 print noise_mv
-alter vsample_noise dc = 0
+alter vcompare_noise dc = 0
 alter vcommon_p dc = @join_common@
 alter vcommon_n dc = @join_common@
 
