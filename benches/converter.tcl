@@ -129,7 +129,7 @@ set deck [list "* converter at $corner" \
     "" \
     ".control" \
     "set num_threads=1" \
-    "save v(vdda) v(vref) i(lsupa) i(lref) v(xadc.vcm) [join [lmap bit [concat [bus code 9 0] valid] {string cat v($bit)}] { }] v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)" \
+    "save v(vdda) v(vref) i(lsupa) i(lref) v(xadc.vcm) v(xadc.clk_cmp) [join [lmap bit [concat [bus code 9 0] valid] {string cat v($bit)}] { }] v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)" \
     "* KLU and the usual truncation tolerance for the A devices, with at most 1 ns a step, bring a corner to minutes" \
     "option klu xtrtol=7" \
     "tran 1n $stop" \
@@ -170,6 +170,16 @@ lappend names vcm_idle
 for {set i 0} {$i < [llength $codes]} {incr i} {
     lappend deck "meas tran vcm_start$i find v(xadc.vcm) at=[start_of $i]"
     lappend names vcm_start$i
+}
+
+# VCM at every strobe: the comparator clock's level in each decision cycle, and VCM where it rises
+set decision_cycles {3 4 5 6 7 8 9 10 11 12 13}
+for {set i 0} {$i < [llength $codes]} {incr i} {
+    foreach cycle $decision_cycles {
+        set edge [expr {[start_of $i] + $cycle * $period}]
+        lappend deck "meas tran cmp${i}_$cycle find v(xadc.clk_cmp) at=[expr {$edge + 0.25 * $period}]" \
+            "meas tran strobe${i}_$cycle find v(xadc.vcm) when v(xadc.clk_cmp)=[expr {$vddd / 2}] rise=1 from=[expr {$edge - 0.25 * $period}] to=[expr {$edge + 0.25 * $period}]"
+    }
 }
 
 # supply extremes at the pin side of the decoupling
@@ -248,6 +258,20 @@ for {set i 0} {$i < [llength $codes]} {incr i} {
     set carry [expr {max($carry, abs([dict get $values vcm_start$i] - [dict get $values vcm_idle]))}]
 }
 puts "vcm_carry_mv = [format %.4f [expr {1e3 * $carry}]]"
+
+# VCM at every strobe against idle, the worst as the figure and each strobe in the log
+if {[catch {measure::strobe_errors $text [llength $codes] $decision_cycles [expr {$vddd / 2}] [dict get $values vcm_idle]} strobes]} {
+    puts stderr "converter: $strobes; see $log"
+    exit 1
+}
+set handle [open $log a]
+puts $handle "\nVCM at each strobe against idle (conversion, cycle, mV)"
+foreach strobe [dict get $strobes strobes] {
+    lassign $strobe conversion cycle deviation
+    puts $handle [format "strobe %d %2d %+.4f" $conversion $cycle [expr {1e3 * $deviation}]]
+}
+close $handle
+puts "vcm_strobe_error_mv = [format %.4f [expr {1e3 * [dict get $strobes worst]}]]"
 # a peak under the setting is no overshoot
 puts "vdda_peak_v = [format %.5f [dict get $values vdda_high]]"
 puts "vdda_overshoot_mv = [format %.2f [expr {max(0.0, 1e3 * ([dict get $values vdda_high] - $vdd))}]]"

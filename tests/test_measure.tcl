@@ -63,4 +63,17 @@ testing::fails fit_unequal {measure::line_fit {119 320} {119 320 514}} "*2 codes
 testing::fails fit_garbled {measure::line_fit {119 3x0 514} {119 320 514}} "*'3x0' is not a number*"
 testing::fails fit_flat {measure::line_fit {119 120} {320 320}} "*no line*"
 
+# VCM at every strobe: cycles whose clock stays low are skipped, the worst is picked in either order and sign
+proc strobes {name} {measure::strobe_errors [case $name] 2 {3 4 5} 0.9 0.6}
+testing::near strobe_worst_last {dict get [strobes strobe_log_good.txt] worst} 0.0025 1e-9
+testing::near strobe_worst_first {dict get [strobes strobe_log_first.txt] worst} 0.0025 1e-9
+testing::check strobe_cycles {lmap strobe [dict get [strobes strobe_log_good.txt] strobes] {lrange $strobe 0 1}} {{0 3} {0 4} {1 3} {1 4} {1 5}}
+testing::near strobe_sign {lindex [dict get [strobes strobe_log_first.txt] strobes] 0 2} -0.0025 1e-9
+testing::near strobe_idle {dict get [measure::strobe_errors [case strobe_log_good.txt] 2 {3 4 5} 0.9 0.601] worst} 0.0015 1e-9
+testing::fails strobe_missing {strobes strobe_log_missing.txt} "*no number for strobe1_4*"
+testing::fails strobe_garbled {strobes strobe_log_garbled.txt} "*no number for strobe1_5*"
+testing::fails strobe_none {strobes strobe_log_idle.txt} "*conversion 1 has no strobe*"
+testing::fails strobe_short {measure::strobe_errors [case strobe_log_good.txt] 3 {3 4 5} 0.9 0.6} "*no number for cmp2_3*"
+testing::fails strobe_bad_idle {measure::strobe_errors [case strobe_log_good.txt] 2 {3 4 5} 0.9 0.6x} "*idle '0.6x'*"
+
 testing::finish

@@ -110,3 +110,42 @@ proc measure::line_fit {codes expected} {
         gain_error_lsb [expr {($slope - 1.0) * 512}] \
         fit_error_lsb $worst]
 }
+
+# VCM at every strobe, from a log with cmp<conversion>_<cycle> (the comparator clock's level in each decision cycle)
+# and strobe<conversion>_<cycle> (VCM where that clock rose); a cycle whose clock stays low has no strobe.
+# Returns the strobes as {conversion cycle deviation} in order, and the worst deviation's magnitude.
+proc measure::strobe_errors {text conversions cycles threshold idle} {
+    if {![string is double -strict $idle] || ![string is double -strict $threshold]} {
+        error "measure: idle '$idle' or threshold '$threshold' is not a number"
+    }
+    set levels {}
+    for {set i 0} {$i < $conversions} {incr i} {
+        foreach cycle $cycles {lappend levels cmp${i}_$cycle}
+    }
+    set levels [measure::read_values $text $levels]
+
+    set names {}
+    for {set i 0} {$i < $conversions} {incr i} {
+        set count 0
+        foreach cycle $cycles {
+            if {[dict get $levels cmp${i}_$cycle] > $threshold} {
+                lappend names strobe${i}_$cycle
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "measure: conversion $i has no strobe"
+        }
+    }
+    set values [measure::read_values $text $names]
+
+    set strobes {}
+    set worst 0.0
+    foreach name $names {
+        regexp {^strobe(\d+)_(\d+)$} $name -> conversion cycle
+        set deviation [expr {[dict get $values $name] - $idle}]
+        lappend strobes [list $conversion $cycle $deviation]
+        set worst [expr {max($worst, abs($deviation))}]
+    }
+    return [dict create strobes $strobes worst $worst]
+}
