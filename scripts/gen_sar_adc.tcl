@@ -53,7 +53,12 @@ for {set i 0} {$i < 4} {incr i} {
 lappend lines ".ends vdda_decap"
 
 # kick cancellation: units of the array's mim, switched from ground to vcm by a plate switch whose vref path stays off
-set cancel_units 43
+# The first transition draws 0.654 to 0.672 pC from vcm at tt on the extracted array (0.43 to 0.45 through the plates,
+# 0.15 through the buses' coupling to bot8 and the substrate, 0.065 into the plate switches), and the extra decision's
+# move as much. A schematic unit of 3 x 3 um is 19.85 fF, and its switch adds nothing measurable at 0.6 V.
+set kick_charge 0.663e-12
+set unit_farad 19.85e-15
+set cancel_units [expr {round($kick_charge / ($unit_farad * 0.6))}]
 lappend lines "" ".subckt vcm_cancel cancel vcm vdda vssa"
 lappend lines "xinvn cancel_b cancel vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 \$ minimum logic"
 lappend lines "xinvp cancel_b cancel vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 \$ minimum logic"
