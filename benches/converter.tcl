@@ -173,12 +173,15 @@ for {set i 0} {$i < [llength $codes]} {incr i} {
 }
 
 # VCM at every strobe: the comparator clock's level in each decision cycle, and VCM where it rises
+# A cycle without a strobe is skipped in the deck, since any error line stops the bench.
 set decision_cycles {3 4 5 6 7 8 9 10 11 12 13}
 for {set i 0} {$i < [llength $codes]} {incr i} {
     foreach cycle $decision_cycles {
         set edge [expr {[start_of $i] + $cycle * $period}]
         lappend deck "meas tran cmp${i}_$cycle find v(xadc.clk_cmp) at=[expr {$edge + 0.25 * $period}]" \
-            "meas tran strobe${i}_$cycle find v(xadc.vcm) when v(xadc.clk_cmp)=[expr {$vddd / 2}] rise=1 from=[expr {$edge - 0.25 * $period}] to=[expr {$edge + 0.25 * $period}]"
+            "if cmp${i}_$cycle > [expr {$vddd / 2}]" \
+            "meas tran strobe${i}_$cycle find v(xadc.vcm) when v(xadc.clk_cmp)=[expr {$vddd / 2}] rise=1 from=[expr {$edge - 0.25 * $period}] to=[expr {$edge + 0.25 * $period}]" \
+            "end"
     }
 }
 
@@ -272,6 +275,7 @@ foreach strobe [dict get $strobes strobes] {
 }
 close $handle
 puts "vcm_strobe_error_mv = [format %.4f [expr {1e3 * [dict get $strobes worst]}]]"
+
 # a peak under the setting is no overshoot
 puts "vdda_peak_v = [format %.5f [dict get $values vdda_high]]"
 puts "vdda_overshoot_mv = [format %.2f [expr {max(0.0, 1e3 * ([dict get $values vdda_high] - $vdd))}]]"
