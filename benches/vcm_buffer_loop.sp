@@ -3,6 +3,7 @@ vcm buffer loop gain by tian's method, with 1x and 2x decoupling
 .include ../cells/vcm_buffer.sp
 .include ../cells/dac_array.sp
 .include ../cells/dac.sp
+.include ../cells/sar_adc.sp
 
 * board supplies
 vsupply supply_board 0 {vdd}
@@ -23,6 +24,11 @@ vinput input_board 0 0.6
 rtop_p input_board top_p 100
 rtop_n input_board top_n 100
 xdac top_p top_n logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low vref vcm vdda 0 dac
+
+* both kick cancellation capacitors switched to vcm, their heaviest load
+xcancel_first logic_high vcm vdda 0 vcm_cancel
+xcancel_extra logic_high vcm vdda 0 vcm_cancel
+vhigh logic_high 0 {vddd}
 
 * the buffer's own parts, with the loop opened between its output and inverting input
 xbias vbias vdda 0 vcm_bias

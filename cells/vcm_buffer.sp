@@ -60,7 +60,9 @@ x10 vcm vssa vcm_decap_pair
 .ends vcm_decap_row
 
 .subckt vcm_decap vcm vssa
-* 11 rows of 10 stacked pairs, 400 pF
+* 14 rows of 10 stacked pairs, 509 pF
+* The quarter decision's uncancelled 32-unit move and the binary moves after it (0.65 pC over two strobes near
+* mid-scale) set the size, so that VCM stays within 1.2 mV of idle at every strobe.
 x1 vcm vssa vcm_decap_row
 x2 vcm vssa vcm_decap_row
 x3 vcm vssa vcm_decap_row
@@ -72,6 +74,9 @@ x8 vcm vssa vcm_decap_row
 x9 vcm vssa vcm_decap_row
 x10 vcm vssa vcm_decap_row
 x11 vcm vssa vcm_decap_row
+x12 vcm vssa vcm_decap_row
+x13 vcm vssa vcm_decap_row
+x14 vcm vssa vcm_decap_row
 .ends vcm_decap
 
 .subckt vcm_buffer vcm_tap vcm vbias vdda vssa

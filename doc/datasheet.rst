@@ -1,7 +1,7 @@
 lilsar_vcm_trim datasheet
 =========================
 
-lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY130 (sky130A) for motor-current and position channels. It converts a differential input of ±VREF (±1.2 V, 1 LSB = 2.344 mV) in 16 cycles of a 32 MHz clock and puts out the raw offset-binary code with a valid strobe. The conversion uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, so that the first comparison is made against a quarter of VREF and the switching energy stays low. VCM is made on chip from VREF by a res_high_po ladder with a 5-bit trim on pins and a Miller buffer with 400 pF of MIM decoupling, and it is trimmed once in production.
+lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY130 (sky130A) for motor-current and position channels. It converts a differential input of ±VREF (±1.2 V, 1 LSB = 2.344 mV) in 16 cycles of a 32 MHz clock and puts out the raw offset-binary code with a valid strobe. The conversion uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, so that the first comparison is made against a quarter of VREF and the switching energy stays low. VCM is made on chip from VREF by a res_high_po ladder with a 5-bit trim on pins and a Miller buffer with 509 pF of MIM decoupling, and it is trimmed once in production.
 
 Every figure below names its run, its corner and its view. Unless noted, the run is the CI run of 2026-12-25 at commit 5dde937, in which .ci/run ran `signoff run` on signoff/adc.toml and signoff/dac_array.toml in a clean clone (1124 s on 8 cores). "Extracted" means that the DAC unit array is its drawn layout, extracted for capacitance by signoff, with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads). "Schematic" means that the bench holds no drawn block. "Model" is the real-number SystemVerilog model, whose parameters come from block simulations at the same corner in the same run.
 
@@ -20,7 +20,7 @@ Block diagram
                     │      │      │
                   VREF    VCM    GND
                     ▲      ▲
-     vref pin ──────┤      └──[vcm_buffer + 400 pF]◄─ vcm_tap ─[vcm_ladder]◄─ trim[4:0]
+     vref pin ──────┤      └──[vcm_buffer + 509 pF]◄─ vcm_tap ─[vcm_ladder]◄─ trim[4:0]
                     └──────────────────────────────────────────────┘
 
 Pins
@@ -291,7 +291,7 @@ Electrical characteristics
      -
      - layout
 
-The other blocks are not drawn. The plan places 400 pF of VCM decoupling (about 0.10 mm2) and 220 pF of VREF decoupling (about 0.055 mm2) of stacked MIM, which may sit over circuits, so the macro's area is not stated here. The comparator's offset and the converter's offset are not trimmed, and an offset calibration is later work. The signoff report names every row with a non-drawn block as met "on the schematic"; where the row's bench holds the DAC unit array, the array in it is the extraction.
+The other blocks are not drawn. The plan places 509 pF of VCM decoupling (about 0.13 mm2) and 220 pF of VREF decoupling (about 0.055 mm2) of stacked MIM, which may sit over circuits, so the macro's area is not stated here. The comparator's offset and the converter's offset are not trimmed, and an offset calibration is later work. The signoff report names every row with a non-drawn block as met "on the schematic"; where the row's bench holds the DAC unit array, the array in it is the extraction.
 
 Production trim
 ---------------

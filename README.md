@@ -13,7 +13,7 @@ lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY
                   │      │      │
                 VREF    VCM    GND
                   ▲      ▲
-   vref pin ──────┤      └──[vcm_buffer + 400 pF]◄─ vcm_tap ─[vcm_ladder]◄─ trim[4:0] pins
+   vref pin ──────┤      └──[vcm_buffer + 509 pF]◄─ vcm_tap ─[vcm_ladder]◄─ trim[4:0] pins
                   └──────────────────────────────────────────────┘
 ```
 
