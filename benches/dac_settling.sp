@@ -6,6 +6,7 @@ dac settling after the first transition
 .include ../cells/comparator.sp
 .include ../cells/vcm_ladder.sp
 .include ../cells/vcm_buffer.sp
+.include ../cells/sar_adc.sp
 
 * supplies and reference through the bond wires
 vsupply_a vdda_board 0 {vdd}
@@ -29,6 +30,7 @@ rinn inn_source inn 100
 vphase_d phase_d 0 pwl(0 0 5n 0 5.5n {vddd} 83n {vddd} 83.5n 0)
 vclk_d clk_d 0 pwl(0 0 98.6n 0 99.1n {vddd} 114.25n {vddd} 114.75n 0)
 vmove_d move_d 0 pwl(0 {vddd} 114.25n {vddd} 114.75n 0)
+vcancel_d cancel_d 0 pwl(0 0 114.25n 0 114.75n {vddd})
 vhigh_d high_d 0 {vddd}
 vlow_d low_d 0 0
 
@@ -60,6 +62,7 @@ xdrv_ctl_p7 move_d 0 0 vddd vddd ctl_p7 sky130_fd_sc_hd__buf_2
 xdrv_ctl_p5 move_d 0 0 vddd vddd ctl_p5 sky130_fd_sc_hd__buf_2
 xdrv_ctl_p3 move_d 0 0 vddd vddd ctl_p3 sky130_fd_sc_hd__buf_2
 xdrv_ctl_p1 move_d 0 0 vddd vddd ctl_p1 sky130_fd_sc_hd__buf_2
+xdrv_cancel_first cancel_d 0 0 vddd vddd cancel_first sky130_fd_sc_hd__buf_2
 
 * sampling switches, dac and comparator
 xsample_p inp top_p sample vdda 0 bootstrap_switch
@@ -68,6 +71,10 @@ xdac top_p top_n ctl_low ctl_high ctl_p15 ctl_low ctl_p13 ctl_low ctl_p11 ctl_lo
 xcmp top_p top_n clk_cmp compare vcm vbias outp outn parted vdda 0 comparator
 cw_route_p top_p 0 2f
 cw_route_n top_n 0 2f
+
+* kick cancellation, the first switched with the first transition
+xcancel_first cancel_first vcm vdda 0 vcm_cancel
+xcancel_extra ctl_low vcm vdda 0 vcm_cancel
 
 * common mode at the mid trim code
 xladder vref ctl_high ctl_low ctl_low ctl_low ctl_low vcm_tap vdda 0 vcm_ladder
