@@ -96,6 +96,41 @@ VCM buffer
 - The loop and start-up benches took 35 s and 57 s. One loop copy switched between the 1x and 2x decoupling, and a 50 ns step over 40 us, brought them to 13 s each.
 - Vectors of the operating point were lost after the .ac runs of the loop bench. The bench now names its plots.
 
+VCM kick
+--------
+
+The kick was taken apart at tt on a copy of the converter deck (extracted array, the rest schematic) with an ammeter in every branch of vcm, with the array's bus voltages read against the extracted capacitances, and with a bench of one side's plate switches alone between ideal VREF and VCM sources. Over the six conversions, the higher side's eight plate switches draw the following from vcm at the first transition. The lower side's draw 0.658 to 0.667 pC at the extra decision.
+
+=================================================================  =================
+share                                                              charge
+=================================================================  =================
+plates, units and their sidewalls (top plate 275 to 287 mV down)   0.431 to 0.448 pC
+bus coupling to bot8                                               0.098 pC
+buses to the substrate and vssa                                    0.052 pC
+half units' middle nodes                                           0.008 pC
+drain junctions of the plate switches                              0.048 pC
+gate charge of the VCM switches                                    0.014 pC
+overlap of the VREF and VCM switches                               under 0.0001 pC
+total                                                              0.654 to 0.672 pC
+=================================================================  =================
+
+The VCM switch's gate passes 0.6 V 74 ps after the VREF switch's gate has passed 1.2 V, so the two do not conduct together. Without cancellation VCM rose by 1.63 mV within 1 ns, which is the charge on 400 pF. The kit's MIM model is a plain capacitor and no resistance is drawn on vcm, so the schematic has no series resistance in the decoupling path and no spike over the charge step. The 2.71 mV peak of the code-639 conversion is two kicks stacked, the first transition's and the extra decision's 63 ns later. By the next strobe, 15.5 ns after the first transition, the buffer had returned 0.04 to 0.07 pC.
+
+Each cancellation is 56 units, which draw 0.667 pC at tt, and VCM then moves by less than 0.05 mV over each cancelled transition. The cancellation's bottom plate settles about 0.25 ns before the array's, which gives a dip of 0.34 mV that lasts under 1 ns. With 509 pF of decoupling the converter gave these figures (array extracted, the rest schematic):
+
+======================  =====  ======  =======  =======
+figure                  tt     ss_hot  ss_cold  ff_cold
+======================  =====  ======  =======  =======
+vcm_strobe_error_mv     1.048  0.989   0.914    1.123
+vcm_kick_mv             0.592  0.721   1.041    0.461
+code_error_lsb          1      1       1        1
+======================  =====  ======  =======  =======
+
+- The first cancellation of 43 units was sized from 0.57 pC and the extracted unit of 22 fF. It drew 0.513 pC, because the schematic unit is 19.85 fF and the plate switches add 0.065 pC. It left +0.38 mV at each first transition and extra decision, and VCM at the strobes reached 1.37 mV at tt.
+- With 56 units VCM still reached 1.305 mV at tt and 1.280 mV at ss_hot against the 1.2 mV row, both at the code-514 input. For every input under VREF/4 the quarter decision moves the lower side's plate 7 (32 units) from VREF to VCM, which draws 0.465 pC, and near mid-scale the binary steps that follow move that side's plates 6 to 2 the same way (0.38 pC more). No output of the control marks the quarter decision's move, so it is not cancelled.
+- 66 units on the first transition, with 56 on the extra decision, gave 1.235 mV at tt, because the buffer undoes most of a lower VCM before the quarter decision.
+- 56 units with 13 rows of decoupling (473 pF) gave 1.125 mV at tt, 1.073 mV at ss_hot and 0.997 mV at ss_cold, but 1.204 mV at ff_cold, where the first transition is cancelled 0.15 mV short. The decoupling is 14 rows (509 pF), about 0.03 mm2 more than 400 pF. With both cancellations switched to VCM the buffer's phase margin is 68.9 degrees at tt with 400 pF, and 63.0 to 65.1 degrees at the four corners with 509 pF. Start-up takes 2.0 to 8.3 us.
+
 Real-number model
 -----------------
 
@@ -127,7 +162,7 @@ Open cases
 - The converter bench steps at most 1 ns with the usual truncation tolerance (xtrtol=7). Its 1-LSB code errors at ss_cold and ss_hot have not been compared with a run at a finer step.
 - The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it is 3.9 Cu VREF^2, since the joined comparator input adds 8 to 9 units to each top plate.
 - The model's gain error is about 0.53 LSB at the code-904 input at every corner (0.4 LSB from the array-side parasitic, 0.15 LSB from the half units' middle nodes). The transistor-level converter shows 0.54 to 0.70 LSB at ss but 0.08 LSB at tt and ff_cold, so the model codes 118, 897 and 905 where the transistors code 119, 896 and 904, and model_error_lsb is exactly 1 at every corner. What cancels the gain error in the transistors at tt and ff has not been found. The comparator's input capacitance is taken at a 0.45 V common mode only, and charge injection of the switches is not in the model.
-- The model's VCM kick during the code-639 conversion peaks at 1.83 mV against 2.71 mV in the transistors at tt, and its carry-over is 0.6 against 0.84 mV, since the model has no fast spike through the decoupling capacitor's series resistance.
+- The model's VCM kick during the code-639 conversion peaked at 1.83 mV against 2.71 mV in the transistors at tt before the cancellation, and its carry-over was 0.6 against 0.84 mV. The transistors show no spike through a series resistance (VCM kick, above). Their kick is 0.65 to 0.67 pC a 64-unit move, while the model counts the charge through the plates alone.
 - The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
 - The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (2926 fF at tt, 3401 fF at ss_hot) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
 - The join time constant reaches 0.65 ns at ss, 125 C with low passives, under its 1 ns row but with little margin.
