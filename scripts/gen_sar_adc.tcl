@@ -54,8 +54,9 @@ lappend lines ".ends vdda_decap"
 
 # kick cancellation: units of the array's mim, switched from ground to vcm by a plate switch whose vref path stays off
 # The first transition draws 0.654 to 0.672 pC from vcm at tt on the extracted array (0.43 to 0.45 through the plates,
-# 0.15 through the buses' coupling to bot8 and the substrate, 0.065 into the plate switches), and the extra decision's
-# move as much. A schematic unit of 3 x 3 um is 19.85 fF, and its switch adds nothing measurable at 0.6 V.
+# 0.15 through the buses' coupling to bot8 and the substrate, 0.065 from the plate switches' junctions and gates),
+# and the extra decision's move as much. A schematic unit of 3 x 3 um is 19.85 fF, and its own switch adds nothing
+# measurable at 0.6 V.
 set kick_charge 0.663e-12
 set unit_farad 19.85e-15
 set cancel_units [expr {round($kick_charge / ($unit_farad * 0.6))}]
