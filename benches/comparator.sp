@@ -230,8 +230,17 @@ while k < 4
       let e = 0
       while e < 2
         if sizes[e] gt 50m
-          let half_way = vecmin(time + 1 * (1 - ((time gt ends[e]) and (time lt ends[e] + 20n) and (follow lt 0.5 * sizes[e]))))
-          let tenth = vecmin(time + 1 * (1 - ((time gt half_way) and (time lt ends[e] + 20n) and (follow lt 0.1 * sizes[e]))))
+          * crossings interpolated between time points, which lie up to 20 ps apart
+          let level_half = 0.5 * sizes[e]
+          let level_tenth = 0.1 * sizes[e]
+          let from_time = ends[e]
+          let to_time = ends[e] + 20n
+          let half_way = 1
+          let tenth = 1
+          meas tran half_way when follow=$&level_half fall=1 from=$&from_time to=$&to_time > /dev/null
+          if half_way lt 0.5
+            meas tran tenth when follow=$&level_tenth fall=1 from=$&half_way to=$&to_time > /dev/null
+          end
           if tenth gt 0.5
             let join_failed = join_failed + 1
             echo "conversion $&k, side $&side: the pair input did not settle"

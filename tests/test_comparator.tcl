@@ -52,12 +52,13 @@ set values [bench comparator {".param low_offset=0 high_offset=0"}]
 testing::near decision_known {figure $values decision_ns} 1.6 0.03
 testing::near noise_known {figure $values noise_mv} 0.0364 0.001
 
-# join: 3 ns after sample falls, through 2 kohm into 100 fF in series with the 2.5 pF
-# plate; hold back 1 ns after sample rises, 0.2 ns after the switches part; the 2 fF
-# left on the array side misses 2 fF / 2.5 pF of the 1.2 V input at the balance
+# join: 3 ns after compare rises, through 2 kohm and the 120 ohm dac resistance into 100 fF
+# in series with the 2.5 pF plate (0.204 ns); hold back 1 ns after compare falls, 0.2 ns
+# after the switches part; the 2 fF left on the array side misses 2 fF / 2.5 pF of the
+# 1.2 V input at the balance
 testing::near join_delay_known {figure $values join_delay_ns} 3.0 0.05
 testing::near hold_gap_known {figure $values hold_gap_ns} 0.8 0.05
-testing::near join_tau_known {figure $values join_tau_ns} 0.19 0.02
+testing::near join_tau_known {figure $values join_tau_ns} 0.204 0.01
 testing::near array_cap_known {figure $values array_cap_ff} 2.0 0.05
 testing::near join_error_known {figure $values join_error_uv} 955 40
 # the sampling switches are real cells, so only their opening time is bounded
