@@ -206,9 +206,9 @@ proc stress::column_of {names net} {
     return $index
 }
 
-# worst voltage of a terminal pair above its block's vdda to vssa at the same instant:
-# excess, device, pair, pair voltage, supply and time
-proc stress::worst {devices table} {
+# worst voltage of each device's terminal pairs above its block's vdda to vssa at the same instant,
+# worst device first: excess, device, pair, pair voltage, supply and time
+proc stress::breakdown {devices table} {
     variable inversion
     lassign $table names rows
 
@@ -217,12 +217,13 @@ proc stress::worst {devices table} {
         lappend columns [lmap net [lrange $device 2 7] {column_of $names $net}]
     }
 
-    set worst {}
-    set worst_excess -1e99
+    set worst [lrepeat [llength $devices] {}]
+    set worst_excess [lrepeat [llength $devices] -1e99]
     foreach row $rows {
         lappend row 0.0
+        set index 0
         foreach device $devices indices $columns {
-            lassign [lmap index $indices {lindex $row $index}] drain gate source bulk vdda vssa
+            lassign [lmap column $indices {lindex $row $column}] drain gate source bulk vdda vssa
             set supply [expr {$vdda - $vssa}]
             set pairs [list gate-source [expr {$gate - $source}] gate-drain [expr {$gate - $drain}] drain-source [expr {$drain - $source}]]
             if {[lindex $device 1] eq "n"} {
@@ -235,14 +236,31 @@ proc stress::worst {devices table} {
             }
             foreach {pair voltage} $pairs {
                 set excess [expr {abs($voltage) - $supply}]
-                if {$excess > $worst_excess} {
-                    set worst_excess $excess
-                    set worst [list $excess [lindex $device 0] $pair $voltage $supply [lindex $row 0]]
+                if {$excess > [lindex $worst_excess $index]} {
+                    lset worst_excess $index $excess
+                    lset worst $index [list $excess [lindex $device 0] $pair $voltage $supply [lindex $row 0]]
                 }
             }
+            incr index
         }
     }
-    return $worst
+    return [lsort -real -decreasing -index 0 $worst]
+}
+
+# the worst entry of the breakdown
+proc stress::worst {devices table} {
+    return [lindex [breakdown $devices $table] 0]
+}
+
+# one line a device, worst first, as the breakdown gives them
+proc stress::write_breakdown {path entries} {
+    set handle [open $path w]
+    puts $handle "excess_mv device pair voltage_v supply_v time_ns"
+    foreach entry $entries {
+        lassign $entry excess device pair voltage supply time
+        puts $handle [format "%.2f %s %s %.4f %.4f %.3f" [expr {$excess * 1e3}] $device $pair $voltage $supply [expr {$time * 1e9}]]
+    }
+    close $handle
 }
 
 proc stress::main {arguments} {
@@ -256,7 +274,9 @@ proc stress::main {arguments} {
     set blocks [parse_netlist [netlist_lines [file join $env(SIGNOFF_DIR) run.sp]]]
     set devices [devices $blocks $arguments]
     set table [read_table [file join $env(SIGNOFF_DIR) device_stress.txt]]
-    lassign [worst $devices $table] excess device pair voltage supply time
+    set entries [breakdown $devices $table]
+    write_breakdown [file join $env(SIGNOFF_DIR) device_stress_devices.txt] $entries
+    lassign [lindex $entries 0] excess device pair voltage supply time
     puts [format "excess_mv = %.2f" [expr {$excess * 1e3}]]
     puts [format "worst of %d devices: %s %s, %.4f V against %.4f V at %.3f ns" \
         [llength $devices] $device $pair $voltage $supply [expr {$time * 1e9}]]

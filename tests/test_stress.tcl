@@ -64,6 +64,19 @@ testing::check order_large_first {lrange [worst_of large_first [list [list 1e-9 
 testing::check order_other_device {lrange [worst_of other_device [list [list 1e-9 {*}$large] [list 2e-9 {*}$larger]]] 1 2} {xtop.xblock.xn gate-source}
 testing::near order_other_excess {lindex [worst_of other_excess [list [list 1e-9 {*}$larger] [list 2e-9 {*}$large]]] 0} 0.6 1e-9
 
+# every device once in the breakdown, worst first, whichever row comes first
+proc breakdown_of {name rows} {
+    set devices [stress::devices [stress::parse_netlist [stress::netlist_lines [file join $::here cases stress_top.sp]]] xtop.xblock]
+    return [stress::breakdown $devices [stress::read_table [table $name $rows]]]
+}
+set forward [breakdown_of forward [list [list 1e-9 {*}$small] [list 2e-9 {*}$large]]]
+set backward [breakdown_of backward [list [list 1e-9 {*}$large] [list 2e-9 {*}$small]]]
+testing::check breakdown_devices {lsort [lmap entry $forward {lindex $entry 1}]} {xtop.xblock.xn xtop.xblock.xp xtop.xblock.xw}
+testing::check breakdown_order_forward {lmap entry [lrange $forward 0 1] {lrange $entry 1 2}} {{xtop.xblock.xp gate-source} {xtop.xblock.xn gate-source}}
+testing::check breakdown_order_backward {lmap entry [lrange $backward 0 1] {lrange $entry 1 2}} {{xtop.xblock.xp gate-source} {xtop.xblock.xn gate-source}}
+testing::near breakdown_second_excess {lindex $forward 1 0} 0.3 1e-9
+testing::near breakdown_second_time {lindex $backward 1 5} 2e-9 1e-15
+
 # gate to bulk counts only while the channel is off
 set on [worst_of channel_on [list {0 0.1 0.1 1.8 1.8 -0.6} {1e-9 0.1 0.1 1.8 1.8 -0.6}]]
 testing::near channel_on_excess {lindex $on 0} 0.0 1e-9
@@ -102,6 +115,11 @@ file copy -force [table command [list [list 0 {*}$idle] {1e-9 0.05 0.1 1.7 2.0 0
 set env(SIGNOFF_DIR) $folder
 testing::check command_figure {lindex [split [exec tclsh [file join $root benches stress.tcl] xtop.xblock] "\n"] 0} "excess_mv = 300.00"
 testing::check command_where {string match "*xtop.xblock.xn gate-source*" [exec tclsh [file join $root benches stress.tcl] xtop.xblock]} 1
+set handle [open [file join $folder device_stress_devices.txt]]
+set written [split [string trim [read $handle]] "\n"]
+close $handle
+testing::check command_breakdown_rows {llength $written} 4
+testing::check command_breakdown_worst {lrange [lindex $written 1] 0 2} {300.00 xtop.xblock.xn gate-source}
 file delete [file join $folder device_stress.txt]
 testing::check command_no_table {catch {exec tclsh [file join $root benches stress.tcl] xtop.xblock}} 1
 
