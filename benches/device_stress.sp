@@ -20,10 +20,11 @@ cboard_ref vref_board 0 1u
 rbond_ref vref_board vref_bond 0.3
 lbond_ref vref_bond vref 1.5n
 
-* inputs from 100 ohm: -0.9 V differential, -1.2 V from 300 ns, +1.2 V from 795 ns, -1.2 V again from 1295 ns
-vinp_source inp_source 0 pwl(0 {vref/8} 300n {vref/8} 302n 0 795n 0 797n {vref} 1295n {vref} 1297n 0)
+* inputs from 100 ohm: -0.9 V differential at a 0.625 V common mode, -1.2 V from 300 ns,
+* +1.2 V from 795 ns, -1.2 V again from 1295 ns
+vinp_source inp_source 0 pwl(0 0.175 300n 0.175 302n 0 795n 0 797n {vref} 1295n {vref} 1297n 0)
 rinp inp_source inp 100
-vinn_source inn_source 0 pwl(0 {7*vref/8} 300n {7*vref/8} 302n {vref} 795n {vref} 797n 0 1295n 0 1297n {vref})
+vinn_source inn_source 0 pwl(0 1.075 300n 1.075 302n {vref} 795n {vref} 797n 0 1295n 0 1297n {vref})
 rinn inn_source inn 100
 
 * logic outputs with the edges of the conversion control
@@ -31,7 +32,7 @@ rinn inn_source inn 100
 * to the sampling state with preset. Compare rises at the hold edge and falls a cycle
 * before preset. The higher side drops its plates to vcm and its half units to ground,
 * and the lower side raises its msb, as in a conversion.
-* The first conversion is reset at the 3/4-VREF decision, with both plates near 0.76 V.
+* The first conversion is reset at the 3/4-VREF decision, with both plates near 0.77 V.
 * Compare falls at once, and sample, preset and the plates return at return_time, which
 * the control block sets from the parted edge of a first run up to the reset.
 .param return_time=260n
@@ -132,7 +133,7 @@ meas tran top_p find v(xadc.top_p) at=239n > /dev/null
 meas tran top_n find v(xadc.top_n) at=239n > /dev/null
 meas tran parted_joined find v(parted_d) at=239n > /dev/null
 meas tran parted_reset when v(parted_d)=$&half_digital rise=1 from=240n > /dev/null
-if (top_p lt 0.72) or (top_p gt 0.8) or (top_n lt 0.72) or (top_n gt 0.8)
+if (top_p lt 0.75) or (top_p gt 0.79) or (top_n lt 0.75) or (top_n gt 0.79)
   echo "at the reset the plates are at $&top_p and $&top_n V, not at the 3/4-VREF common mode"
   let failures = failures + 1
 end
