@@ -77,8 +77,12 @@ Comparator
 - ngspice read `compose values 1.2 -1.2` as a subtraction. The vector is set element by element.
 - The offset bench's plate check tripped at 0.75 V at ff and 125 C on kickback at its read time, 17 ns after the edge. It reads the plates before the edge.
 
-- Once the device-stress bench judged the comparator's own input switches, they exceeded the local rails by 124 mV at tt, 165 mV at ss_hot, 250 mV at ss_cold and 188 mV at ff_cold. The join gate and gate_low dip to -0.10 V at turn-on, because release and join switch within 50 ps and pass_gate falls while the gate pull-down still lets go. At turn-off the w=0.42 cascode lags the pull-down (drain-source 1.87 V at ss_cold). The plates return to the sampling state with preset while the comparator is still joined, so the low plate dips to -0.32 V and pulls boot_bot below ground under xpasson, whose gate sits at vdda.
-- Four changes to the switch were tried and none is in the cell. With gate_low held at vdda while joined, a w=1.26 lvt cascode, xpasson driven by a 2 to 9 ns start pulse and a w=0.84 device from boot_bot to the plate, the stress was 61 to 91 mV at the four corners, but the join error rose to 898 to 1099 uV against the 586 uV row. The same with the plate device at w=0.42 gave 607 to 779 uV of join error at tt and ff_cold. Without the plate device the join error fell to 118 to 143 uV at all four corners, but the stress was 124 to 194 mV. The device from boot_bot to the plate shares charge with the plate at the join. A fourth change, the version without the plate device with the comparator's sample pin driven by preset, which rises a cycle before sample, left 124 to 196 mV: the comparator then parts on the same edge on which the plates return, and xswitch's gate stands 0.16 to 0.20 V over the local rails at that edge (500.3 to 500.6 ns). Keeping boot_bot near a falling plate without sharing charge at the join, or parting the comparator well before the plates return, is still open.
+- Once the device-stress bench judged the comparator's own input switches, they exceeded the local rails by 124 mV at tt, 165 mV at ss_hot, 250 mV at ss_cold and 188 mV at ff_cold. The plates returned to the sampling state with preset while the comparator was still joined, so the low plate dipped to -0.32 V and pulled boot_bot below ground under xpasson, and the part came at a plate of up to 1.15 V. Four changes to the switch alone left 124 to 196 mV or broke the join-error row. The comparator now parts on its compare pin, which falls at the last decision, a cycle or more before preset, and reports parted 1.4 ns (ff_cold) to 3.3 ns (ss_hot) later. After a reset the plates return only once parted is high.
+- With the part moved, the worst pair was the join gate at turn-on, 87 mV over the rails at ss_cold on xcharge, xpass and xpassoff. Release followed join by one inverter, so pass_gate fell while the gate pull-down let go, and the gate dipped to -0.09 V. Release is now the nand output and join follows one inverter later (34 ps at ff_cold, 91 ps at ss_cold), gate_low is pulled to vdda while joined, which lifts the gate through the cascode before xpasson starts, and the cascode is a w=1.26 lvt device. The worst pair is now 61 mV over the rails at tt, 71 mV at ss_hot, 76 mV at ss_cold and 70 mV at ff_cold, every one in a sampling switch at a hold edge. The comparator's own devices stay within 36 to 58 mV, and the join error is 118 to 182 uV.
+- A first version delayed join behind release with a long pull-up in its inverter. Join rose 0.4 ns after release, the gate lifted by the pull-up started the boost through xinput before xpasson was on, and xpasson stood 1.98 V from gate to drain at ss_cold. Join comes one minimum inverter after release.
+- The join time constant read 0.211 ns on the known-answer stand-in, whose loop is 2.12 kohm into 96 fF (0.204 ns), because the bench took the first time point past each crossing and points lie up to 20 ps apart. The crossings are interpolated.
+- The device-stress bench drives the control's edges by PWL, so its plates cannot wait for parted. A first run up to the reset measures the parted edge, and the second run returns the plates 0.4 ns later, the clear-to-output delay of the control in the co-simulation, and checks that parted rose before them. The reset comes at the 3/4-VREF decision with both plates at 0.77 V, for which the input sits at a 0.625 V common mode.
+- The second run of the stress bench did not see the vectors of the first, because ngspice keeps vectors with the plot of their run. The part time goes over in a variable.
 
 VCM ladder
 ----------
