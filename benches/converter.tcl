@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib converter_deck.tcl]
+namespace import converter_deck::*
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -8,28 +10,6 @@ proc need {name} {
         exit 2
     }
     return $::env($name)
-}
-
-proc bus {prefix from to} {
-    set names {}
-    for {set i $from} {$i >= $to} {incr i -1} {lappend names $prefix$i}
-    return $names
-}
-
-# subcircuits of a file, less the named ones
-proc subcircuits_except {path names} {
-    set keep 1
-    set lines {}
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set keep [expr {[lsearch -nocase $names $name] < 0}]
-        }
-        if {$keep} {lappend lines $line}
-        if {[regexp -nocase {^\.ends} $line]} {set keep 1}
-    }
-    close $handle
-    return [join $lines \n]
 }
 
 set folder [need SIGNOFF_DIR]
@@ -40,110 +20,32 @@ set vddd [need SIGNOFF_VDDD]
 set corner [need SIGNOFF_CORNER]
 set vdd [need SIGNOFF_VDD]
 
-set period 31.25e-9
-set first_edge 50e-9
-set cycles 16
+set period $converter_deck::period
 set codes {119 320 514 639 896 904}
-set conversion_time [expr {$cycles * $period}]
-set stop [expr {$first_edge + [llength $codes] * $conversion_time + 0.5 * $period}]
+set conversion_time $converter_deck::conversion_time
+set stop [expr {$converter_deck::first_edge + [llength $codes] * $conversion_time + 0.5 * $period}]
 
-# times in ns with few digits, since breakpoints a rounding error apart stop ngspice with a timestep too small
-proc nano {seconds} {
-    return [format %.10gn [expr {$seconds * 1e9}]]
-}
-
-proc start_of {index} {
-    return [expr {$::first_edge + 0.5e-9 + $index * $::conversion_time}]
-}
-
-set vvp [file join $root build sar_control_cosim.vvp]
-if {![file exists $vvp]} {
-    puts stderr "converter: $vvp is missing, run make first"
+if {[catch {converter_deck::link_logic $folder} message]} {
+    puts stderr "converter: $message"
     exit 2
 }
-# ngspice lowers the case of sim_args, so the logic is linked in under a lower-case name
-file delete [file join $folder sar_control_cosim.vvp]
-file link -symbolic [file join $folder sar_control_cosim.vvp] $vvp
 
-# differential inputs, changed two cycles before each conversion samples
-set positive [list 0 [expr {$vref / 2 + [measure::code_centre [lindex $codes 0] $vref] / 2}]]
-set negative [list 0 [expr {$vref / 2 - [measure::code_centre [lindex $codes 0] $vref] / 2}]]
-for {set i 1} {$i < [llength $codes]} {incr i} {
-    set change [expr {[start_of $i] - 2 * $period}]
-    set input [measure::code_centre [lindex $codes $i] $vref]
-    lappend positive [nano $change] [lindex $positive end] [nano [expr {$change + 2e-9}]] [expr {$vref / 2 + $input / 2}]
-    lappend negative [nano $change] [lindex $negative end] [nano [expr {$change + 2e-9}]] [expr {$vref / 2 - $input / 2}]
+# VCM at the code that the production trim search picks at this corner
+set began [clock seconds]
+if {[catch {converter_deck::trim_code $folder $header $netlist $vddd} trim_code]} {
+    puts stderr "converter: $trim_code"
+    exit 1
 }
+puts "converter: trim search took [expr {[clock seconds] - $began}] s at $corner"
 
-set logic_in {clk_q rst_q outp_q outn_q}
-set logic_out [concat {sample_q preset_q clk_cmp_q} [bus ctl_p_q 17 0] [bus ctl_n_q 17 0] [bus code_q 9 0] valid_q]
-set driven [lmap net [concat {sample preset clk_cmp} [bus ctl_p 17 0] [bus ctl_n 17 0]] {string cat $net _d}]
-
-set deck [list "* converter at $corner" \
-    ".include \"$header\"" \
-    ".include \"$netlist\"" \
-    [subcircuits_except [file join $root cells dac.sp] {dac_switch}] \
-    [subcircuits_except [file join $root cells sar_adc.sp] {}] \
-    "" \
-    "* supplies and reference through their bond wires" \
-    "vsupa vdda_b 0 {vdd}" \
-    "rsupa vdda_b vdda_r 0.2" \
-    "lsupa vdda_r vdda 1.5n" \
-    "vsupd vddd_b 0 {vddd}" \
-    "rsupd vddd_b vddd_r 0.2" \
-    "lsupd vddd_r vddd 1.5n" \
-    "vref_src vref_b 0 {vref}" \
-    "cboard vref_b 0 1u" \
-    "rref vref_b vref_r 0.3" \
-    "lref vref_r vref 1.5n" \
-    "" \
-    "* inputs from 100 ohm" \
-    "vinp inp_s 0 pwl([join $positive { }])" \
-    "rinp inp_s inp 100" \
-    "vinn inn_s 0 pwl([join $negative { }])" \
-    "rinn inn_s inn 100" \
-    "" \
-    "* clock from 50 ohm into a kit buffer, reset and trim pins" \
-    "vclk clk_s 0 pulse(0 {vddd} [nano $first_edge] 1n 1n [nano [expr {$period / 2 - 1e-9}]] [nano $period])" \
-    "rclk clk_s clk_in 50" \
-    "xclk clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2" \
-    "vrst rst 0 pwl(0 0 30n 0 31n {vddd})" \
-    "vtrim4 trim4 0 {vddd}" \
-    "vtrim3 trim3 0 0" \
-    "vtrim2 trim2 0 0" \
-    "vtrim1 trim1 0 0" \
-    "vtrim0 trim0 0 0" \
-    "" \
-    "* converter" \
-    "xadc inp inn vref trim4 trim3 trim2 trim1 trim0 [join $driven { }] outp_d outn_d vdda vddd 0 sar_adc" \
-    "" \
-    "* conversion control" \
-    "ato_logic \[clk rst outp_d outn_d\] \[[join $logic_in { }]\] to_logic" \
-    ".model to_logic adc_bridge in_low=\{vddd/2\} in_high=\{vddd/2\} rise_delay=50p fall_delay=50p" \
-    "alogic \[[join $logic_in { }]\] \[[join $logic_out { }]\] control" \
-    ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./sar_control_cosim.vvp\"\] delay=400p" \
-    "ato_cells \[[join [lrange $logic_out 0 38] { }]\] \[[join $driven { }]\] to_cells" \
-    ".model to_cells dac_bridge out_low=0 out_high=\{vddd\} out_undef=0 t_rise=150p t_fall=150p" \
-    "aprobe \[[join [lrange $logic_out 39 end] { }]\] \[[join [concat [bus code 9 0] valid] { }]\] to_probe" \
-    ".model to_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p" \
-    "" \
-    ".control" \
-    "set num_threads=1" \
-    "save v(vdda) v(vref) i(lsupa) i(lref) v(xadc.vcm) [join [lmap bit [concat [bus code 9 0] valid] {string cat v($bit)}] { }] v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)" \
-    "* KLU and the usual truncation tolerance for the A devices, with at most 1 ns a step, bring a corner to minutes" \
-    "option klu xtrtol=7" \
-    "tran 1n $stop" \
-    ]
+set saves [concat {v(vdda) v(vref) i(lsupa) i(lref) v(xadc.vcm)} [converter_deck::code_saves] \
+    {v(xadc.xdac.mid_p1) v(xadc.xdac.mid_p0) v(xadc.xdac.mid_n1) v(xadc.xdac.mid_n0)}]
+set deck [concat [converter_deck::circuit "converter at $corner" $header $netlist $vref \
+    [lmap code $codes {measure::code_centre $code $vref}] $trim_code] "" [converter_deck::control $saves $stop]]
 
 # codes and completion at the middle of each output cycle
-set names {}
-for {set i 0} {$i < [llength $codes]} {incr i} {
-    set read [expr {[start_of $i] + 15.0 * $period}]
-    foreach bit [concat [bus code 9 0] valid] {
-        lappend deck "meas tran c${i}_$bit find v($bit) at=$read"
-        lappend names c${i}_$bit
-    }
-}
+lassign [converter_deck::code_measures [llength $codes]] lines names
+lappend deck {*}$lines
 
 # analog power over the six conversions
 set from [start_of 0]
@@ -227,6 +129,7 @@ for {set i 0} {$i < [llength $codes]} {incr i} {
 }
 
 puts "converter: ngspice took [expr {[clock seconds] - $began}] s at $corner"
+puts "trim_code = $trim_code"
 foreach code $found want $codes {
     puts "code_for_$want = $code"
 }
@@ -260,7 +163,7 @@ source [file join $root model run.tcl]
 set model_folder [file join $folder model]
 set began [clock seconds]
 if {[catch {
-    set params_path [params::extract $model_folder $header $netlist]
+    set params_path [params::extract $model_folder $header $netlist $trim_code]
     set model_vvp [model::build $model_folder]
     model::write_inputs [file join $model_folder inputs.txt] [lmap code $codes {measure::code_centre $code $vref}]
     model::run $model_vvp [file join $model_folder model.log] [list +params=$params_path +mode=dc +noise=0 +mismatch=0 \
@@ -275,3 +178,4 @@ foreach code $model_codes want $codes {
     puts "model_code_for_$want = $code"
 }
 puts "model_error_lsb = [measure::worst_code_error $model_codes $found]"
+
