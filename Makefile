@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_control.sv
 GENERATED := cells/dac_array.sp cells/sar_adc.sp
 
-.PHONY: all cosim netlists layout layout-plot model logic-bench flow test crossings trim-drift plots clean
+.PHONY: all cosim netlists layout layout-plot model logic-bench flow test crossings trim-drift transitions plots clean
 
 all: cosim netlists layout
 
@@ -62,6 +62,10 @@ crossings: all
 # the trim made at 27 C and read at -40 and 125 C, on the 40 mismatch samples of the trim row
 trim-drift: | $(BUILD)
 	signoff sim signoff/adc.toml vcm_trim --corner tt --samples 40 --out $(BUILD)/trim_drift | tee $(BUILD)/trim_drift.log
+
+# the converter's transitions at the search's thresholds by bisection, at tt on the extracted array, outside CI
+transitions: all
+	signoff sim transitions/transitions.toml transitions --corner tt --samples 0 -j 1 --out $(BUILD)/transitions | tee $(BUILD)/transitions.log
 
 # curves of the datasheet from the run folders of the last signoff run of signoff/adc.toml
 plots:

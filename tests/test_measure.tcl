@@ -63,4 +63,33 @@ testing::fails fit_unequal {measure::line_fit {119 320} {119 320 514}} "*2 codes
 testing::fails fit_garbled {measure::line_fit {119 3x0 514} {119 320 514}} "*'3x0' is not a number*"
 testing::fails fit_flat {measure::line_fit {119 120} {320 320}} "*no line*"
 
+# transitions of a converter whose codes follow shifted(): code k starts at (k - 512 - offset) / (1 + gain / 512) LSB
+set places {128 -128 384 -384 510 -510}
+proc transitions_of {places offset gain} {
+    lmap place $places {expr {($place - $offset) / (1 + $gain / 512.0)}}
+}
+testing::near transitions_gain {dict get [measure::transition_fit [transitions_of $places 0 0.5] $places] gain_error_lsb} 0.5 1e-9
+testing::near transitions_gain_negative {dict get [measure::transition_fit [transitions_of $places 0 -1] $places] gain_error_lsb} -1 1e-9
+testing::near transitions_offset {dict get [measure::transition_fit [transitions_of $places 2 0.5] $places] offset_lsb} 2 1e-9
+testing::near transitions_offset_negative {dict get [measure::transition_fit [transitions_of $places -0.7 1] $places] offset_lsb} -0.7 1e-9
+testing::near transitions_exact {dict get [measure::transition_fit $places $places] gain_error_lsb} 0 1e-9
+testing::near transitions_worst_first {dict get [measure::transition_fit {-300 -98 100 299 500} {-300 -100 100 300 500}] fit_error_lsb} 1.5 1e-9
+testing::near transitions_worst_last {dict get [measure::transition_fit {-300 -101 100 302 500} {-300 -100 100 300 500}] fit_error_lsb} 1.5 1e-9
+testing::fails transitions_short {measure::transition_fit {1} {1}} "*a line needs two or more*"
+testing::fails transitions_garbled {measure::transition_fit {1 x2} {1 2}} "*'x2' is not a number*"
+testing::fails transitions_falling {measure::transition_fit {2 1} {1 2}} "*no rising line*"
+
+# brackets of a transition from converted points, in any order
+testing::check bracket_sorted {measure::bracket {{0.1 0} {0.2 0} {0.3 1} {0.4 1}}} {0.2 0.3}
+testing::check bracket_shuffled {measure::bracket {{0.4 1} {0.2 0} {0.3 1} {0.1 0}}} {0.2 0.3}
+testing::check bracket_negative {measure::bracket {{-0.4 0} {-0.35 1} {-0.38 0}}} {-0.38 -0.35}
+testing::fails bracket_all_below {measure::bracket {{0.1 0} {0.2 0}}} "*do not bracket*"
+testing::fails bracket_all_above {measure::bracket {{0.1 1} {0.2 1}}} "*do not bracket*"
+testing::fails bracket_not_monotonic {measure::bracket {{0.1 0} {0.2 1} {0.3 0}}} "*not monotonic*"
+testing::fails bracket_garbled {measure::bracket {{0.1 0} {0.2 yes}}} "*not a voltage and a decision*"
+testing::fails bracket_empty {measure::bracket {}} "*no points*"
+testing::check inside_three {measure::inside 0.0 1.0 3} {0.25 0.5 0.75}
+testing::check inside_one {measure::inside -1.0 1.0 1} {0.0}
+testing::fails inside_reversed {measure::inside 1.0 0.0 1} "*no points inside*"
+
 testing::finish

@@ -110,3 +110,82 @@ proc measure::line_fit {codes expected} {
         gain_error_lsb [expr {($slope - 1.0) * 512}] \
         fit_error_lsb $worst]
 }
+
+# Bracket of a transition from points {volts above}, with above 1 where the converter coded at or
+# over the transition's code. Every point under the bracket must be below and every point over it above.
+proc measure::bracket {points} {
+    if {![llength $points]} {
+        error "measure: no points to bracket"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] || [lindex $point 1] ni {0 1}} {
+            error "measure: '$point' is not a voltage and a decision"
+        }
+    }
+    set sorted [lsort -real -index 0 $points]
+    set low -Inf
+    set high Inf
+    set seen_above 0
+    foreach point $sorted {
+        lassign $point volts above
+        if {$above} {
+            if {!$seen_above} {set high $volts}
+            set seen_above 1
+        } elseif {$seen_above} {
+            error "measure: not monotonic, below at $volts V over a point above at $high V"
+        } else {
+            set low $volts
+        }
+    }
+    if {$low == -Inf || $high == Inf} {
+        error "measure: the points do not bracket the transition (lowest [lindex $sorted 0], highest [lindex $sorted end])"
+    }
+    return [list $low $high]
+}
+
+# count points evenly inside a bracket, its ends left out
+proc measure::inside {low high count} {
+    if {!($high > $low) || $count < 1} {
+        error "measure: no points inside $low to $high"
+    }
+    set points {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend points [expr {$low + $i * ($high - $low) / ($count + 1)}]
+    }
+    return $points
+}
+
+# least-squares line through transitions against their ideal places, both in LSB from mid-scale,
+# as the code line of line_fit: offset at zero input and gain error at full scale, in LSB
+proc measure::transition_fit {transitions ideals} {
+    set count [llength $transitions]
+    if {$count != [llength $ideals] || $count < 2} {
+        error "measure: $count transitions against [llength $ideals] ideal places, a line needs two or more"
+    }
+    foreach value [concat $transitions $ideals] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$ideals] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$transitions] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach y $transitions x $ideals {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0 || $sxy <= 0} {
+        error "measure: the transitions give no rising line"
+    }
+    set slope [expr {$sxy / $sxx}]
+    set intercept [expr {$mean_y - $slope * $mean_x}]
+    set worst 0.0
+    foreach y $transitions x $ideals {
+        set worst [expr {max($worst, abs($y - $intercept - $slope * $x))}]
+    }
+    return [dict create \
+        offset_lsb [expr {-$intercept / $slope}] \
+        gain_error_lsb [expr {(1.0 / $slope - 1.0) * 512}] \
+        fit_error_lsb $worst]
+}
