@@ -9,6 +9,7 @@ namespace eval params {
     variable switch_inputs {0.0 0.3 0.6 0.9 1.2}
     variable switch_period 60e-9
     variable switch_current 50e-6
+    variable hold_inputs {0.0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable offset_commons {0.30 0.45 0.60 0.75}
     variable noise_common 0.30
     variable join_common 0.45
@@ -121,6 +122,30 @@ proc params::units {netlist} {
     return [dict create units $units width_um $width length_um $length]
 }
 
+# capacitors of the top level from each top plate to vssa (route estimates), in fF a side
+proc params::route {path} {
+    variable sides
+    set text [string map {"\n+" " "} [read_file $path]]
+    set route [dict create p 0.0 n 0.0]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![string match c* [lindex $words 0]] || [llength $words] < 4} {
+            continue
+        }
+        set nets [lsort [lrange $words 1 2]]
+        if {![regexp {^top_([pn]) vssa$} [join $nets] -> side]} {
+            continue
+        }
+        set value [lindex $words 3]
+        if {![regexp {^([0-9.]+(?:e[-+]?\d+)?)(f|p)?$} $value -> number unit] || ![string is double -strict $number]} {
+            fail "capacitor [lindex $words 0] in $path has the value '$value'"
+        }
+        set femto [expr {$number * ($unit eq "f" ? 1.0 : $unit eq "p" ? 1e3 : 1e15)}]
+        dict set route $side [expr {[dict get $route $side] + $femto}]
+    }
+    return $route
+}
+
 # log lines that void a run, among them an operating point found only by the
 # transient fallback, which leaves a node floating
 proc params::log_errors {text} {
@@ -222,6 +247,26 @@ proc params::array_control {} {
                 "let ${middle}_ground_ff = -imag(vmid_$side$plate#branch) $scale - ${middle}_bottom_ff - ${middle}_top_ff" \
                 "print ${middle}_bottom_ff ${middle}_top_ff ${middle}_ground_ff"
         }
+        foreach plate {8 7 6 5 4 3 2 1 0} {
+            set bus bus_$side$plate
+            lappend lines "alter vbot_$side$plate acmag=1" "ac lin 1 1meg 1meg" "alter vbot_$side$plate acmag=0"
+            set names {}
+            set others {}
+            foreach other {8 7 6 5 4 3 2 1 0} {
+                if {$other != $plate} {
+                    lappend lines "let ${bus}_$other = imag(vbot_$side$other#branch) $scale"
+                    lappend names ${bus}_$other
+                    lappend others "imag(vbot_$side$other#branch)"
+                }
+            }
+            lappend others "imag(vtop_$side#branch)"
+            if {$plate < 2} {
+                lappend others "imag(vmid_$side$plate#branch)"
+            }
+            lappend lines "let ${bus}_ground = (-imag(vbot_$side$plate#branch) - [join $others { - }]) $scale"
+            lappend names ${bus}_ground
+            lappend lines "print [join $names { }]"
+        }
     }
     return [join $lines \n]
 }
@@ -239,6 +284,14 @@ proc params::plates {folder header netlist} {
         foreach plate {1 0} {
             lappend names middle_$side${plate}_bottom_ff middle_$side${plate}_top_ff middle_$side${plate}_ground_ff
         }
+        foreach plate {8 7 6 5 4 3 2 1 0} {
+            foreach other {8 7 6 5 4 3 2 1 0} {
+                if {$other != $plate} {
+                    lappend names bus_$side${plate}_$other
+                }
+            }
+            lappend names bus_$side${plate}_ground
+        }
     }
     set values [figures $folder $name $text $names]
     foreach side $sides {
@@ -249,8 +302,23 @@ proc params::plates {folder header netlist} {
                 "top plate to middle node $side$plate reads $driven fF one way and $seen fF the other"
         }
     }
+    # coupling measured from either end must agree
+    foreach side $sides {
+        foreach plate {8 7 6 5 4 3 2 1 0} {
+            foreach other {8 7 6 5 4 3 2 1 0} {
+                if {$other < $plate} {
+                    set one [dict get $values bus_$side${plate}_$other]
+                    set two [dict get $values bus_$side${other}_$plate]
+                    check {abs($one - $two) <= 1e-3 * max(abs($one), 1e-3)} $folder $name \
+                        "bus $side$plate to $side$other reads $one fF one way and $two fF the other"
+                }
+            }
+        }
+    }
     dict for {key value} $values {
-        if {![string match middle_*_ground_ff $key] && ![string match top_ground_* $key]} {
+        if {[string match bus_* $key]} {
+            check {$value >= -1e-6} $folder $name "$key is $value"
+        } elseif {![string match middle_*_ground_ff $key] && ![string match top_ground_* $key]} {
             check {$value > 0} $folder $name "$key is $value"
         }
     }
@@ -299,16 +367,134 @@ proc params::sampling_switch {folder header netlist} {
     return $table
 }
 
+# The charge that the sampling switch leaves on its plate at the hold edge beyond what its own
+# capacitance in hold takes, as a line against the input: the pedestal on the array's plate
+# capacitance, plus the charge of the switch's hold capacitance, integrated from 0 V, at the held level.
+proc params::hold_charge {folder header netlist array} {
+    variable hold_inputs
+    variable switch_period
+    variable sides
+    set name hold
+    set lines {}
+    set names {}
+    set k 0
+    foreach input $hold_inputs {
+        set edge [expr {($k + 1) * $switch_period}]
+        foreach side $sides node {out_plus out_minus} {
+            lappend lines "meas tran before_$side$k find v($node) at=[expr {$edge - 1e-9}]" \
+                "meas tran after_$side$k find v($node) at=[expr {$edge + 4e-9}]"
+            lappend names before_$side$k after_$side$k
+        }
+        lappend lines "meas tran input$k find v(in_plus) at=[expr {$edge - 1e-9}]"
+        lappend names input$k
+        incr k
+    }
+    set capacitance {}
+    set k 0
+    foreach input $hold_inputs {
+        lappend capacitance "alter vheld dc=$input" "ac lin 1 1meg 1meg" \
+            "let held_ff$k = -imag(vheld#branch) / (2 * pi * 1meg) * 1e15" "print held_ff$k"
+        lappend names held_ff$k
+        incr k
+    }
+    set stop [expr {([llength $hold_inputs] + 1) * $switch_period + 10e-9}]
+    set text [simulate $folder $name $header $netlist [list @period@ $switch_period \
+        @input_steps@ [steps $hold_inputs $switch_period] @stop@ $stop \
+        @measures@ [join $lines \n] @capacitance@ [join $capacitance \n]]]
+    set values [figures $folder $name $text $names]
+
+    set result {}
+    foreach side $sides {
+        set load [dict get $array top_ground_${side}_ff]
+        foreach plate {8 7 6 5 4 3 2 1 0} {
+            set load [expr {$load + [dict get $array plate_$side${plate}_ff]}]
+        }
+        set levels {}
+        set charges {}
+        set k 0
+        foreach input $hold_inputs {
+            set before [dict get $values before_$side$k]
+            set after [dict get $values after_$side$k]
+            check {abs([dict get $values input$k] - $input) < 0.01} $folder $name "input $k sat at [dict get $values input$k] V, not $input V"
+            check {abs($before - $input) < 0.01} $folder $name "plate $side tracked [expr {$before - $input}] V off the input at $input V"
+            check {abs($after - $before) < 0.02} $folder $name "plate $side moved [expr {$after - $before}] V at the hold edge at $input V"
+            set held [hold_table_charge $hold_inputs [lmap j [lsearch -all $hold_inputs *] {dict get $values held_ff$j}] $after]
+            lappend levels $before
+            lappend charges [expr {$load * ($after - $before) + $held}]
+            incr k
+        }
+        set line [line $levels $charges]
+        dict set result hold_charge_${side}_fc [lindex $line 0]
+        dict set result hold_charge_${side}_ff [lindex $line 1]
+        dict set result hold_ff_$side [dict get $values held_ff[expr {[llength $hold_inputs] / 2}]]
+    }
+    return $result
+}
+
+# charge of a capacitance tabled against voltage, integrated from 0 V to a level, in fC for fF and V
+proc params::hold_table_charge {levels capacitances level} {
+    if {[llength $levels] != [llength $capacitances] || [llength $levels] < 2} {
+        fail "a charge integral needs two or more levels and as many capacitances"
+    }
+    if {[lindex $levels 0] != 0} {
+        fail "a charge integral starts at 0 V, not [lindex $levels 0] V"
+    }
+    set charge 0.0
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        set low [lindex $levels $i-1]
+        set high [lindex $levels $i]
+        if {$high <= $low} {
+            fail "levels out of order at $high V"
+        }
+        set top [expr {min($high, $level)}]
+        if {$top <= $low} break
+        set c_low [lindex $capacitances $i-1]
+        set c_high [lindex $capacitances $i]
+        set c_top [expr {$c_low + ($c_high - $c_low) * ($top - $low) / ($high - $low)}]
+        set charge [expr {$charge + ($c_low + $c_top) / 2 * ($top - $low)}]
+    }
+    if {$level > [lindex $levels end]} {
+        set charge [expr {$charge + [lindex $capacitances end] * ($level - [lindex $levels end])}]
+    }
+    return $charge
+}
+
+# least-squares intercept and slope
+proc params::line {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < 2} {
+        fail "a line needs two or more points, got [llength $xs] and [llength $ys]"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        fail "every point of the line is at $mean_x"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+}
+
+# input steps, each early in a hold
+proc params::steps {inputs period} {
+    set points [list 0 [lindex $inputs 0]]
+    for {set k 1} {$k < [llength $inputs]} {incr k} {
+        set change [expr {$k * $period + 5e-9}]
+        lappend points $change [lindex $inputs $k-1] [expr {$change + 2e-9}] [lindex $inputs $k]
+    }
+    return [join $points { }]
+}
+
 # input steps of the switch deck, each early in a hold
 proc params::input_steps {} {
     variable switch_inputs
     variable switch_period
-    set points [list 0 [lindex $switch_inputs 0]]
-    for {set k 1} {$k < [llength $switch_inputs]} {incr k} {
-        set change [expr {$k * $switch_period + 5e-9}]
-        lappend points $change [lindex $switch_inputs $k-1] [expr {$change + 2e-9}] [lindex $switch_inputs $k]
-    }
-    return [join $points { }]
+    return [steps $switch_inputs $switch_period]
 }
 
 proc params::comparator {folder header netlist} {
@@ -580,6 +766,7 @@ proc params::fit_recovery {times values} {
 }
 
 proc params::extract {folder header netlist {trim_code 16}} {
+    variable root
     variable took
     variable sides
     variable mim_matching_pct_um
@@ -596,6 +783,7 @@ proc params::extract {folder header netlist {trim_code 16}} {
     set layout [units $netlist]
     set array [plates $folder $header $netlist]
     set switch [sampling_switch $folder $header $netlist]
+    set hold [hold_charge $folder $header $netlist $array]
     set comparator [comparator $folder $header $netlist]
     set offsets [offset $folder $header $netlist]
     set vcm [vcm $folder $header $netlist $trim_code]
@@ -623,9 +811,11 @@ proc params::extract {folder header netlist {trim_code 16}} {
     dict for {key count} [dict get $layout units] {
         lappend lines "units $key $count"
     }
-    lappend lines "# array_charge: top plate to vssa and the substrate"
+    set route [route [file join $root cells sar_adc.sp]]
+    lappend lines "# array_charge: top plate to vssa and the substrate, plus the top-plate route of sar_adc\
+ ([format %.2f [dict get $route p]] and [format %.2f [dict get $route n]] fF)"
     foreach side $sides {
-        lappend lines "top_ground_ff $side [format %.3f [dict get $array top_ground_${side}_ff]]"
+        lappend lines "top_ground_ff $side [format %.3f [expr {[dict get $array top_ground_${side}_ff] + [dict get $route $side]}]]"
     }
 
     lappend lines "# comparator: differential charge of a [format %g [expr {2e3 * $join_step}]] mV step at a $join_common V common mode, joined, latch in reset, comparator.sp" \
@@ -636,6 +826,22 @@ proc params::extract {folder header netlist {trim_code 16}} {
     lappend lines "# switch: drops of two bootstrapped switches carrying equal and opposite currents while tracking, switch.sp"
     foreach {input ron} $switch {
         lappend lines "switch_ron_ohm $input [format %.2f $ron]"
+    }
+    lappend lines "# hold: charge that the switch leaves on its plate at the hold edge beyond its own capacitance in hold\
+ ([format %.2f [dict get $hold hold_ff_p]] fF at 0.6 V), in fC at 0 V and fF against the input, hold.sp"
+    foreach side $sides {
+        lappend lines "hold_charge $side [format %.4f [dict get $hold hold_charge_${side}_fc]] [format %.4f [dict get $hold hold_charge_${side}_ff]]"
+    }
+    lappend lines "# array_charge: bottom-plate buses to each other and to fixed nodes, one ac run for each bus, array.sp"
+    foreach side $sides {
+        foreach plate {8 7 6 5 4 3 2 1 0} {
+            foreach other {8 7 6 5 4 3 2 1 0} {
+                if {$other < $plate} {
+                    lappend lines "bus_ff $side $plate $other [format %.3f [dict get $array bus_$side${plate}_$other]]"
+                }
+            }
+            lappend lines "bus_ground_ff $side $plate [format %.3f [dict get $array bus_$side${plate}_ground]]"
+        }
     }
     lappend lines "# comparator offset: binary search of the threshold to 31 uV with this run's mismatch, offset.sp"
     foreach pair $offsets {

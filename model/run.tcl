@@ -51,3 +51,50 @@ proc model::read_codes {path count} {
     }
     return $codes
 }
+
+# Largest excursion of VCM in a conversion of a model trace, from its level when sampling ends
+# to the end of the conversion (window in seconds), in V. The trace has the columns time_ns,
+# sample, clk_cmp, top_p, top_n and vcm.
+proc model::vcm_kick {path conversion window} {
+    if {[catch {open $path} handle]} {
+        error "model: can't read trace $path"
+    }
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "time_ns sample clk_cmp top_p top_n vcm"} {
+        error "model: $path is no model trace"
+    }
+    set falls 0
+    set previous 0
+    set before {}
+    set high -Inf
+    set low Inf
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 6} {
+            error "model: garbled trace line '$line' in $path"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "model: garbled trace line '$line' in $path"
+            }
+        }
+        lassign $words time sample clk top_p top_n vcm
+        if {$previous == 1 && $sample == 0} {
+            incr falls
+            if {$falls == $conversion} {
+                set before $vcm
+                set until [expr {$time + 1e9 * $window}]
+            }
+        }
+        set previous $sample
+        if {$before ne "" && $time <= $until} {
+            set high [expr {max($high, $vcm)}]
+            set low [expr {min($low, $vcm)}]
+        }
+    }
+    if {$before eq "" || $time < $until} {
+        error "model: $path does not cover conversion $conversion"
+    }
+    return [expr {max($high - $before, $before - $low)}]
+}

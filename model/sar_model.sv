@@ -23,6 +23,10 @@ module sar_model (
   int  units [2][9];
   real top_ground [2];
   real comparator_ff [2];
+  real hold_charge_fc [2];
+  real hold_charge_ff [2];
+  real bus [2][9][9];
+  real bus_ground [2][9];
   real ron_volts [TABLE];
   real ron_ohms [TABLE];
   int  ron_count;
@@ -67,6 +71,7 @@ module sar_model (
   logic [17:0] previous [2];
   real top [2];
   real held_charge [9];
+  real moved [9];
   realtime track_start;
   real decided;
   real energy = 0.0;
@@ -146,6 +151,7 @@ module sar_model (
   string scalars [9] = '{"temperature_c", "vref_v", "vcm_v", "unit_sigma_pct", "comparator_noise_mv",
                          "vcm_decap_pf", "switch_ron_ohm", "comparator_offset_mv", "vcm_recovery_ns"};
   string sided [2] = '{"top_ground_ff", "join_ff"};
+  string sides [2] = '{"p", "n"};
 
   function automatic bit was_seen(input string item);
     foreach (seen[k]) if (seen[k] == item) return 1;
@@ -163,7 +169,7 @@ module sar_model (
   endfunction
 
   task automatic read_params(input string path);
-    int file, count, side, at;
+    int file, count, side, at, other;
     string line, name;
     string field [5];
     string f0, f1, f2, f3, f4;
@@ -225,6 +231,27 @@ module sar_model (
         mark($sformatf("%s %s", name, field[0]), 1);
         if (name == "top_ground_ff") top_ground[side] = not_negative(number(field[1], line), line);
         else                         comparator_ff[side] = not_negative(number(field[1], line), line);
+      end else if (name == "hold_charge") begin
+        if (count != 3) fail($sformatf("hold_charge takes side, charge at 0 V and slope: %s", line));
+        side = side_of(field[0], line);
+        mark($sformatf("hold_charge %s", field[0]), 1);
+        hold_charge_fc[side] = number(field[1], line);
+        hold_charge_ff[side] = number(field[2], line);
+      end else if (name == "bus_ff") begin
+        if (count != 4) fail($sformatf("bus_ff takes side, two plates and value: %s", line));
+        side = side_of(field[0], line);
+        at = index(field[1], 0, 8, line);
+        other = index(field[2], 0, 8, line);
+        if (other >= at) fail($sformatf("bus_ff names the higher plate first: %s", line));
+        mark($sformatf("bus_ff %s %0d %0d", field[0], at, other), 1);
+        bus[side][at][other] = not_negative(number(field[3], line), line);
+        bus[side][other][at] = bus[side][at][other];
+      end else if (name == "bus_ground_ff") begin
+        if (count != 3) fail($sformatf("bus_ground_ff takes side, plate and value: %s", line));
+        side = side_of(field[0], line);
+        at = index(field[1], 0, 8, line);
+        mark($sformatf("bus_ground_ff %s %0d", field[0], at), 1);
+        bus_ground[side][at] = not_negative(number(field[2], line), line);
       end else if (name == "switch_ron_ohm") begin
         if (count != 2) fail($sformatf("switch_ron_ohm takes voltage and resistance: %s", line));
         ron_volts[ron_count] = number(field[0], line);
@@ -267,6 +294,13 @@ module sar_model (
     foreach (sided[k]) begin
       require({sided[k], " p"}, path);
       require({sided[k], " n"}, path);
+    end
+    foreach (sides[k]) begin
+      require({"hold_charge ", sides[k]}, path);
+      for (int i = 0; i < 9; i++) begin
+        require($sformatf("bus_ground_ff %s %0d", sides[k], i), path);
+        for (int j = 0; j < i; j++) require($sformatf("bus_ff %s %0d %0d", sides[k], i, j), path);
+      end
     end
 
     sum = 0.0;
@@ -496,6 +530,8 @@ module sar_model (
       end
       if (track_start == $realtime) value = input_at(s, $realtime);
       if (noise_on) value += $sqrt(BOLTZMANN * (temperature_c + 273.15) / (sampled_ff * 1e-15)) * gaussian();
+      // the switch's charge at the hold edge, in fC on the side's sampled fF
+      value += (hold_charge_fc[s] + hold_charge_ff[s] * value) / sampled_ff;
       sampled[s] = value;
       control = control_of(s);
       for (int i = 0; i < 9; i++) held[s][i] = level(control[2*i+1 -: 2], vcm);
@@ -521,8 +557,12 @@ module sar_model (
           held_charge[i] = bottom_charge(s, i, level(previous[s][2*i+1 -: 2], vcm), top_before);
         steps_from(s, present, vcm);
         top[s] = top_plate(s);
+        for (int i = 0; i < 9; i++)
+          moved[i] = level(present[2*i+1 -: 2], vcm) - level(previous[s][2*i+1 -: 2], vcm);
         for (int i = 0; i < 9; i++) begin
           charge = bottom_charge(s, i, level(present[2*i+1 -: 2], vcm), top[s]) - held_charge[i];
+          charge += bus_ground[s][i] * moved[i];
+          for (int j = 0; j < 9; j++) if (j != i) charge += bus[s][i][j] * (moved[i] - moved[j]);
           if (present[2*i+1 -: 2] == 2'b00) from_vcm += charge;
           if (present[2*i+1 -: 2] == 2'b10) from_vref += charge;
         end

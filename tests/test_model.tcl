@@ -62,6 +62,19 @@ testing::check join_cancels {convert $joined [centres {119 320 514 639 896 904}]
 set parasitic [variant parasitic {^top_ground_ff p 0$} {top_ground_ff p 25.6} {^top_ground_ff n 0$} {top_ground_ff n 25.6}]
 testing::check parasitic_gain {convert $parasitic [centres {119 896}]} {115 900}
 
+# A switch that leaves 1% of the array's charge per volt off its plate at the hold edge lowers the
+# code gain by 1%, and cancels a parasitic of 1%. Its charge at 0 V moves both sides alike, while
+# 6 fC on one side of 2560 fF is 1 LSB of differential input.
+set hold [variant hold {^hold_charge p 0 0$} {hold_charge p 0 -25.6} {^hold_charge n 0 0$} {hold_charge n 0 -25.6}]
+testing::check hold_gain {convert $hold [centres {119 896}]} {123 892}
+set cancelled [variant cancelled {^hold_charge p 0 0$} {hold_charge p 0 -25.6} {^hold_charge n 0 0$} {hold_charge n 0 -25.6} \
+    {^top_ground_ff p 0$} {top_ground_ff p 25.6} {^top_ground_ff n 0$} {top_ground_ff n 25.6}]
+testing::check hold_cancels {convert $cancelled [centres {119 896}]} {119 896}
+set common [variant common {^hold_charge p 0 0$} {hold_charge p 5 0} {^hold_charge n 0 0$} {hold_charge n 5 0}]
+testing::check hold_common {convert $common [centres {119 512 904}]} {119 512 904}
+testing::check hold_one_side {convert [variant one_side_charge {^hold_charge p 0 0$} {hold_charge p 6 0}] [centres {119 512 904}]} {120 513 905}
+testing::check hold_other_side {convert [variant other_side_charge {^hold_charge n 0 0$} {hold_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
+
 # a comparator offset of +1 LSB at every common mode moves each code down by one
 set offset [variant offset {^comparator_offset_mv 0.6 0$} "comparator_offset_mv 0.3 [expr {1e3 * $lsb}]\ncomparator_offset_mv 0.9 [expr {1e3 * $lsb}]"]
 testing::check offset_shift {convert $offset [centres {119 512 904}]} {118 511 903}
@@ -89,6 +102,10 @@ proc energy {params} {
 }
 testing::near energy_ideal {energy $ideal} 2.9375 1e-4
 testing::near energy_joined {energy [variant joined_energy {^join_ff p 0$} {join_ff p 190} {^join_ff n 0$} {join_ff n 190}]} 4.1185 5e-4
+
+# A bus with 20 fF to fixed nodes on each MSB plate draws 20 fF x VREF^2 from VREF when the
+# lower side's MSB plate rises, in the 768 conversions of 1024 past the quarter-VREF decision.
+testing::near energy_bus {energy [variant bus_energy {^bus_ground_ff p 8 0$} {bus_ground_ff p 8 20} {^bus_ground_ff n 8 0$} {bus_ground_ff n 8 20}]} 3.6875 1e-4
 
 # mismatch: the same seed draws the same array, another seed another
 set inputs [centres {100 300 640 700 900}]
@@ -139,7 +156,23 @@ testing::fails bad_side {error [refused [variant bad_side {^plate_ff p 8 1280$} 
 testing::fails negative {error [refused [variant negative {^plate_ff p 8 1280$} {plate_ff p 8 -1280}]]} "*must be above zero*"
 testing::fails out_of_order {error [refused [variant order {^switch_ron_ohm 0 0$} "switch_ron_ohm 0.6 1\nswitch_ron_ohm 0.3 1"]]} "*out of order*"
 testing::fails fractions {error [refused [variant fractions {^vcm_recovery_ns 1 1$} "vcm_recovery_ns 1 0.5\nvcm_recovery_ns 2 0.4"]]} "*fractions sum to 0.9*"
+testing::fails hold_missing {error [refused [variant hold_missing {^hold_charge n 0 0\n} {}]]} "*hold_charge n is missing*"
+testing::fails hold_short {error [refused [variant hold_short {^hold_charge p 0 0$} {hold_charge p 0}]]} "*hold_charge takes side, charge at 0 V and slope*"
+testing::fails bus_missing {error [refused [variant bus_missing {^bus_ff p 8 7 0\n} {}]]} "*bus_ff p 8 7 is missing*"
+testing::fails bus_order {error [refused [variant bus_order {^bus_ff p 8 7 0$} {bus_ff p 7 8 0}]]} "*names the higher plate first*"
+testing::fails bus_negative {error [refused [variant bus_negative {^bus_ff p 8 7 0$} {bus_ff p 8 7 -1}]]} "*must not be negative*"
+testing::fails bus_ground_missing {error [refused [variant bus_ground_missing {^bus_ground_ff n 0 0\n} {}]]} "*bus_ground_ff n 0 is missing*"
+testing::fails bus_garbled {error [refused [variant bus_garbled {^bus_ground_ff p 3 0$} {bus_ground_ff p 3 1,5}]]} "*'1,5' is not a number*"
 testing::fails exponent {error [refused [variant exponent {^vcm_v 0.6$} {vcm_v 6e-1e}]]} "*'6e-1e' is not a number*"
+
+# VCM kick of a conversion from a model trace: the larger excursion from the level at the end of sampling
+testing::near kick_high {model::vcm_kick [file join $here cases model_trace.txt] 2 375e-9} 0.002 1e-9
+testing::near kick_low {model::vcm_kick [file join $here cases model_trace_low.txt] 2 375e-9} 0.004 1e-9
+testing::near kick_first {model::vcm_kick [file join $here cases model_trace.txt] 1 375e-9} 0.0001 1e-9
+testing::fails kick_uncovered {model::vcm_kick [file join $here cases model_trace.txt] 3 375e-9} "*does not cover conversion 3*"
+testing::fails kick_garbled {model::vcm_kick [file join $here cases model_trace_garbled.txt] 2 375e-9} "*garbled trace line*"
+testing::fails kick_absent {model::vcm_kick [file join $here cases model_trace_absent.txt] 2 375e-9} "*can't read trace*"
+testing::fails kick_not_trace {model::vcm_kick [file join $here cases model_codes_short.txt] 2 375e-9} "*no model trace*"
 
 file delete -force $scratch
 testing::finish

@@ -28,6 +28,13 @@ testing::fails units_sizes {params::units [case params_array_sizes.spice]} "*uni
 testing::fails units_ports {params::units [case params_array_ports.spice]} "*has ports*"
 testing::fails units_none {params::units [case params_header.spice]} "*no dac_array*"
 
+# route capacitors from each top plate to vssa, either net first and with continued lines
+testing::check route_sides {params::route [case params_route.spice]} {p 2.5 n 2.5}
+testing::check route_plain_units {params::route [case params_array.spice]} {p 3.3 n 0.0}
+testing::check route_none {params::route [case params_header.spice]} {p 0.0 n 0.0}
+testing::fails route_garbled {params::route [case params_route_garbled.spice]} "*cw_top_p*'2ff'*"
+testing::fails route_missing {params::route [case params_missing.spice]} "*can't read*"
+
 # log reading: every figure present and numeric, and no error line
 set good [text_of params_log_good.txt]
 testing::check log_values {params::figures /runs switch $good {switch_ron0 idle0}} {switch_ron0 3.406152e+02 idle0 -1.60865e-06}
@@ -49,6 +56,20 @@ testing::fails check_fails {params::check {$level > 0.4} /runs vcm "level $level
 testing::fails table_garbled {params::read_table [case params_table_garbled.txt]} "*garbled line*"
 testing::fails table_missing {params::read_table [case params_missing.txt]} "*can't read*"
 testing::check resample_line {params::resample {0 1 3} {0 2 6} 4} {{0.0 1.0 2.0 3.0} {0.0 2.0 4.0 6.0}}
+
+# charge of a tabled hold capacitance from 0 V, and a straight line through the hold charges
+testing::near hold_flat {params::hold_table_charge {0 0.6 1.2} {4 4 4} 0.9} 3.6 1e-9
+testing::near hold_rising {params::hold_table_charge {0 0.6 1.2} {2 4 6} 0.9} 3.15 1e-9
+testing::near hold_falling {params::hold_table_charge {0 0.6 1.2} {6 4 2} 0.9} 4.05 1e-9
+testing::near hold_beyond {params::hold_table_charge {0 0.6 1.2} {4 4 4} 1.5} 6.0 1e-9
+testing::near hold_zero {params::hold_table_charge {0 0.6 1.2} {4 4 4} 0.0} 0.0 1e-9
+testing::fails hold_uneven {params::hold_table_charge {0 0.6 1.2} {4 4} 0.3} "*as many capacitances*"
+testing::fails hold_offset {params::hold_table_charge {0.2 0.6} {4 4} 0.3} "*starts at 0 V*"
+testing::fails hold_order {params::hold_table_charge {0 0.6 0.3} {4 4 4} 0.9} "*out of order*"
+testing::check line_rising {params::line {0 1 2} {1 3 5}} {1.0 2.0}
+testing::check line_falling {params::line {2 0 1} {-3 1 -1}} {1.0 -2.0}
+testing::fails line_short {params::line {1} {2}} "*two or more points*"
+testing::fails line_vertical {params::line {1 1} {2 3}} "*every point of the line is at 1*"
 
 # recovery fits on 200 points over 4 us, starting at -1 mV
 proc recovery {terms} {
