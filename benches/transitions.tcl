@@ -50,6 +50,11 @@ if {$ways > 3} {
 }
 
 set lsb [expr {2.0 * $vref / 1024}]
+
+# A conversion carries VCM into the next, so an input's decision shifts with the codes that came
+# before it in the same deck, by a few hundredths of an LSB. Decisions that disagree within this
+# zone narrow the bracket no further.
+set zone [expr {0.1 * $lsb}]
 set period $converter_deck::period
 set stop_time [expr {$converter_deck::first_edge + [llength $transitions] * $converter_deck::conversion_time + 0.5 * $period}]
 
@@ -151,7 +156,7 @@ for {set round 0} {$round < $rounds} {incr round} {
     }
     foreach code $transitions {
         if {[llength $ends($code)]} continue
-        if {[catch {measure::bracket $points($code)} result]} {
+        if {[catch {measure::bracket $points($code) $zone} result]} {
             stop "transition at code $code after round $round: $result"
         }
         set bracket($code) $result

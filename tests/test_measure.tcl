@@ -86,6 +86,9 @@ testing::check bracket_negative {measure::bracket {{-0.4 0} {-0.35 1} {-0.38 0}}
 testing::fails bracket_all_below {measure::bracket {{0.1 0} {0.2 0}}} "*do not bracket*"
 testing::fails bracket_all_above {measure::bracket {{0.1 1} {0.2 1}}} "*do not bracket*"
 testing::fails bracket_not_monotonic {measure::bracket {{0.1 0} {0.2 1} {0.3 0}}} "*not monotonic*"
+testing::check bracket_zone {measure::bracket {{0.1 0} {0.2 1} {0.21 0} {0.3 1}} 0.02} {0.2 0.21}
+testing::check bracket_zone_shuffled {measure::bracket {{0.3 1} {0.21 0} {0.1 0} {0.2 1}} 0.02} {0.2 0.21}
+testing::fails bracket_zone_wide {measure::bracket {{0.1 0} {0.2 1} {0.25 0} {0.3 1}} 0.02} "*not monotonic, below at 0.25 V*"
 testing::fails bracket_garbled {measure::bracket {{0.1 0} {0.2 yes}}} "*not a voltage and a decision*"
 testing::fails bracket_empty {measure::bracket {}} "*no points*"
 testing::check inside_three {measure::inside 0.0 1.0 3} {0.25 0.5 0.75}

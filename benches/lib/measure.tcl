@@ -112,8 +112,10 @@ proc measure::line_fit {codes expected} {
 }
 
 # Bracket of a transition from points {volts above}, with above 1 where the converter coded at or
-# over the transition's code. Every point under the bracket must be below and every point over it above.
-proc measure::bracket {points} {
+# over the transition's code. Points above the lowest point above and below the highest point below
+# form a zone where the decision can fall either way, which is taken as the bracket when it is at
+# most tolerance wide; a wider one means the converter is not monotonic there.
+proc measure::bracket {points {tolerance 0}} {
     if {![llength $points]} {
         error "measure: no points to bracket"
     }
@@ -122,25 +124,27 @@ proc measure::bracket {points} {
             error "measure: '$point' is not a voltage and a decision"
         }
     }
-    set sorted [lsort -real -index 0 $points]
-    set low -Inf
-    set high Inf
-    set seen_above 0
-    foreach point $sorted {
-        lassign $point volts above
-        if {$above} {
-            if {!$seen_above} {set high $volts}
-            set seen_above 1
-        } elseif {$seen_above} {
-            error "measure: not monotonic, below at $volts V over a point above at $high V"
+    set below -Inf
+    set above Inf
+    foreach point $points {
+        lassign $point volts decision
+        if {$decision} {
+            set above [expr {min($above, $volts)}]
         } else {
-            set low $volts
+            set below [expr {max($below, $volts)}]
         }
     }
-    if {$low == -Inf || $high == Inf} {
+    set sorted [lsort -real -index 0 $points]
+    if {$below == -Inf || $above == Inf} {
         error "measure: the points do not bracket the transition (lowest [lindex $sorted 0], highest [lindex $sorted end])"
     }
-    return [list $low $high]
+    if {$below < $above} {
+        return [list $below $above]
+    }
+    if {$below - $above > $tolerance} {
+        error "measure: not monotonic, below at $below V over a point above at $above V"
+    }
+    return [list $above $below]
 }
 
 # count points evenly inside a bracket, its ends left out
