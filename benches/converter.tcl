@@ -167,7 +167,8 @@ if {[catch {
     set model_vvp [model::build $model_folder]
     model::write_inputs [file join $model_folder inputs.txt] [lmap code $codes {measure::code_centre $code $vref}]
     model::run $model_vvp [file join $model_folder model.log] [list +params=$params_path +mode=dc +noise=0 +mismatch=0 \
-        +source_ohm=100 +inputs=[file join $model_folder inputs.txt] +out=[file join $model_folder codes.txt]]
+        +source_ohm=100 +inputs=[file join $model_folder inputs.txt] +out=[file join $model_folder codes.txt] \
+        +trace=[file join $model_folder trace.txt] +traced=5]
     model::read_codes [file join $model_folder codes.txt] [llength $codes]
 } model_codes]} {
     puts stderr "converter: model: $model_codes"
@@ -179,3 +180,14 @@ foreach code $model_codes want $codes {
 }
 puts "model_error_lsb = [measure::worst_code_error $model_codes $found]"
 
+# the model's VCM kick in the code-639 conversion, from the end of sampling to the end of the conversion
+if {[catch {model::vcm_kick [file join $model_folder trace.txt] 4 [expr {11.5 * $period}]} model_kick]} {
+    puts stderr "converter: model: $model_kick"
+    exit 1
+}
+puts "model_vcm_kick_mv = [format %.4f [expr {1e3 * $model_kick}]]"
+
+# gain of the model's straight line beside that of the transistors
+set model_line [measure::line_fit $model_codes $codes]
+puts "model_gain_error_lsb = [format %.3f [dict get $model_line gain_error_lsb]]"
+puts "gain_agreement_lsb = [format %.3f [expr {abs([dict get $model_line gain_error_lsb] - [dict get $line gain_error_lsb])}]]"

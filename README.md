@@ -72,6 +72,8 @@ The real-number model (model/) runs in Icarus around the unchanged conversion co
 
     signoff sim signoff/adc.toml model --corner ss_hot
 
+`make transitions` finds the converter's transitions at the search's thresholds (±128, ±256 and ±384 LSB, and next to each end) by bisection at tt on the extracted array, and prints the gain error of the line through them. It runs 12 decks of eight conversions, three at a time, in about 35 minutes, outside CI.
+
 `make flow` hardens sar_control through the stock OpenROAD flow for sky130hd and prints its violations and its setup and hold slack at the slow and fast library corners. `make logic-bench` runs the reset test and the self-checking bench around the model.
 
 The production trim reads a test floor's readings of the buffered VCM and VREF, one row a die and trim code, and writes the chosen code of every die with its residual and the step beside it:
@@ -89,6 +91,7 @@ The readings file is CSV with the columns die, code, vcm_v and vref_v. Any bad i
 | cells/ | one SPICE file for each block; dac_array.sp, vcm_ladder.sp and sar_adc.sp are written by the scripts in scripts/ |
 | scripts/ | netlist generators, the Magic script that draws the DAC unit array, its plot, and the datasheet's curves |
 | crossings/ | the configuration of the crossing runs, which CI does not run |
+| transitions/ | the configuration of the transition bench, which CI does not run |
 | rtl/ | sar_control.sv, the conversion control, and its d_cosim wrapper |
 | model/ | the real-number model, its harness, its ideal parameter file, and the block simulations that give its parameters |
 | flow/ | the OpenROAD flow configuration, constraints and script of the conversion control |
