@@ -25,6 +25,8 @@ module sar_model (
   real comparator_ff [2];
   real hold_charge_fc [2];
   real hold_charge_ff [2];
+  real join_charge_fc [2];
+  real join_charge_ff [2];
   real bus [2][9][9];
   real bus_ground [2][9];
   real ron_volts [TABLE];
@@ -231,12 +233,17 @@ module sar_model (
         mark($sformatf("%s %s", name, field[0]), 1);
         if (name == "top_ground_ff") top_ground[side] = not_negative(number(field[1], line), line);
         else                         comparator_ff[side] = not_negative(number(field[1], line), line);
-      end else if (name == "hold_charge") begin
-        if (count != 3) fail($sformatf("hold_charge takes side, charge at 0 V and slope: %s", line));
+      end else if (name == "hold_charge" || name == "join_charge") begin
+        if (count != 3) fail($sformatf("%s takes side, charge at 0 V and slope: %s", name, line));
         side = side_of(field[0], line);
-        mark($sformatf("hold_charge %s", field[0]), 1);
-        hold_charge_fc[side] = number(field[1], line);
-        hold_charge_ff[side] = number(field[2], line);
+        mark($sformatf("%s %s", name, field[0]), 1);
+        if (name == "hold_charge") begin
+          hold_charge_fc[side] = number(field[1], line);
+          hold_charge_ff[side] = number(field[2], line);
+        end else begin
+          join_charge_fc[side] = number(field[1], line);
+          join_charge_ff[side] = number(field[2], line);
+        end
       end else if (name == "bus_ff") begin
         if (count != 4) fail($sformatf("bus_ff takes side, two plates and value: %s", line));
         side = side_of(field[0], line);
@@ -297,6 +304,7 @@ module sar_model (
     end
     foreach (sides[k]) begin
       require({"hold_charge ", sides[k]}, path);
+      require({"join_charge ", sides[k]}, path);
       for (int i = 0; i < 9; i++) begin
         require($sformatf("bus_ground_ff %s %0d", sides[k], i), path);
         for (int j = 0; j < i; j++) require($sformatf("bus_ff %s %0d %0d", sides[k], i, j), path);
@@ -530,8 +538,9 @@ module sar_model (
       end
       if (track_start == $realtime) value = input_at(s, $realtime);
       if (noise_on) value += $sqrt(BOLTZMANN * (temperature_c + 273.15) / (sampled_ff * 1e-15)) * gaussian();
-      // the switch's charge at the hold edge, in fC on the side's sampled fF
+      // the sampling switch's charge at the hold edge and the comparator switch's at the join, in fC on the side's sampled fF
       value += (hold_charge_fc[s] + hold_charge_ff[s] * value) / sampled_ff;
+      value += (join_charge_fc[s] + join_charge_ff[s] * value) / sampled_ff;
       sampled[s] = value;
       control = control_of(s);
       for (int i = 0; i < 9; i++) held[s][i] = level(control[2*i+1 -: 2], vcm);

@@ -73,6 +73,9 @@ testing::check hold_cancels {convert $cancelled [centres {119 896}]} {119 896}
 set common [variant common {^hold_charge p 0 0$} {hold_charge p 5 0} {^hold_charge n 0 0$} {hold_charge n 5 0}]
 testing::check hold_common {convert $common [centres {119 512 904}]} {119 512 904}
 testing::check hold_one_side {convert [variant one_side_charge {^hold_charge p 0 0$} {hold_charge p 6 0}] [centres {119 512 904}]} {120 513 905}
+set joining [variant joining {^join_charge p 0 0$} {join_charge p 0 -25.6} {^join_charge n 0 0$} {join_charge n 0 -25.6}]
+testing::check join_gain {convert $joining [centres {119 896}]} {123 892}
+testing::check join_one_side {convert [variant one_side_join {^join_charge n 0 0$} {join_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
 testing::check hold_other_side {convert [variant other_side_charge {^hold_charge n 0 0$} {hold_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
 
 # a comparator offset of +1 LSB at every common mode moves each code down by one
@@ -157,6 +160,8 @@ testing::fails negative {error [refused [variant negative {^plate_ff p 8 1280$} 
 testing::fails out_of_order {error [refused [variant order {^switch_ron_ohm 0 0$} "switch_ron_ohm 0.6 1\nswitch_ron_ohm 0.3 1"]]} "*out of order*"
 testing::fails fractions {error [refused [variant fractions {^vcm_recovery_ns 1 1$} "vcm_recovery_ns 1 0.5\nvcm_recovery_ns 2 0.4"]]} "*fractions sum to 0.9*"
 testing::fails hold_missing {error [refused [variant hold_missing {^hold_charge n 0 0\n} {}]]} "*hold_charge n is missing*"
+testing::fails join_missing {error [refused [variant join_missing {^join_charge p 0 0\n} {}]]} "*join_charge p is missing*"
+testing::fails join_twice {error [refused [variant join_twice {^join_charge p 0 0$} "join_charge p 0 0\njoin_charge p 0 0"]]} "*join_charge p is given twice*"
 testing::fails hold_short {error [refused [variant hold_short {^hold_charge p 0 0$} {hold_charge p 0}]]} "*hold_charge takes side, charge at 0 V and slope*"
 testing::fails bus_missing {error [refused [variant bus_missing {^bus_ff p 8 7 0\n} {}]]} "*bus_ff p 8 7 is missing*"
 testing::fails bus_order {error [refused [variant bus_order {^bus_ff p 8 7 0$} {bus_ff p 7 8 0}]]} "*names the higher plate first*"
