@@ -45,6 +45,9 @@ foreach name {ways rounds} {
         stop "$name must be a whole number of at least 1"
     }
 }
+if {![string is double -strict $half_width_lsb] || $half_width_lsb <= 0} {
+    stop "half-width must be a number of LSB above zero"
+}
 if {$ways > 3} {
     stop "at most three ngspice runs at a time"
 }
@@ -55,6 +58,7 @@ set lsb [expr {2.0 * $vref / 1024}]
 # before it in the same deck, by a few hundredths of an LSB. Decisions that disagree within this
 # zone narrow the bracket no further.
 set zone [expr {0.1 * $lsb}]
+
 set period $converter_deck::period
 set stop_time [expr {$converter_deck::first_edge + [llength $transitions] * $converter_deck::conversion_time + 0.5 * $period}]
 
