@@ -65,7 +65,8 @@ trim-drift: | $(BUILD)
 
 # the converter's transitions at the search's thresholds by bisection, at tt on the extracted array, outside CI
 transitions: all
-	signoff sim transitions/transitions.toml transitions --corner tt --samples 0 -j 1 --out $(BUILD)/transitions | tee $(BUILD)/transitions.log
+	signoff sim transitions/transitions.toml transitions --corner tt --samples 0 -j 1 --out $(BUILD)/transitions > $(BUILD)/transitions.log 2>&1; \
+		status=$$?; cat $(BUILD)/transitions.log; exit $$status
 
 # curves of the datasheet from the run folders of the last signoff run of signoff/adc.toml
 plots:
