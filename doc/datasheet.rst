@@ -63,15 +63,20 @@ A conversion takes 16 cycles of clk (500 ns). The control changes its outputs on
 ======= ==========================================================================================
 cycle   action
 ======= ==========================================================================================
-0 to 2  the inputs are tracked on the top plates, and the sampling switches open on the falling edge in cycle 2
-3       sign decision, with no switching
+0 to 2  the inputs are tracked on the top plates, and the sampling switches open on the falling edge in cycle 2, where compare rises and the comparator joins the top plates
+3       sign decision; the higher side's plates below the MSB move to VCM, and the first cancellation capacitor joins VCM
 4       decision against VREF/4
-5 to 13 the remaining decisions, 9, 10 or 11 in all, depending on the input range
-14      code and valid are put out, the plates return to the sampling state, and the half units' middle nodes are preset
+5 to 13 the remaining decisions, 9, 10 or 11 in all, depending on the input range; an input between VREF/4 and 3/4 VREF takes the extra decision against VREF/2, whose 64-unit move to VCM joins the second cancellation capacitor
+        compare falls on the edge that reads the last decision, and the comparator parts from the plates before they move again
+14      code and valid are put out, the plates return to the sampling state, the half units' middle nodes are preset, and both cancellation capacitors return to GND
 15      valid falls, and the sampling switches close on the falling edge
 ======= ==========================================================================================
 
-The input is sampled at the falling edge of cycle 2, and its code is valid at the falling edge of cycle 14, 375 ns later. Inputs between VREF/4 and 3/4 VREF take the extra decision against VREF/2.
+The input is sampled at the falling edge of cycle 2, and its code is valid at the falling edge of cycle 14, 375 ns later.
+
+The first transition and the extra decision's move each draw about 0.66 pC from VCM whatever the input, since they move 64 units of one side from VREF and GND to VCM. A capacitor of 56 MIM units is switched from GND to VCM on the same edge and draws the same charge, so VCM moves by under 0.05 mV over each of these transitions. The quarter decision's 32-unit move is not cancelled and is taken by the decoupling.
+
+A reset (rst_n low) clears compare at once. The comparator's parted output rises 1.4 to 3.3 ns later, and only then do the plates, preset and sample return to the sampling state. Until parted is high the search holds its state, so the comparator is never joined to plates that are moving.
 
 Electrical characteristics
 --------------------------

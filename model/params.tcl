@@ -608,6 +608,38 @@ proc params::vcm {folder header netlist trim_code} {
     return [dict merge $values [dict create recovery [dict get $fit terms] recovery_error [dict get $fit error] kick_v $kick]]
 }
 
+# a subcircuit's text from a netlist file
+proc params::subcircuit {path name} {
+    set found {}
+    set keep 0
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
+            set keep [string equal -nocase $cell $name]
+        }
+        if {$keep} {lappend found $line}
+        if {$keep && [regexp -nocase {^\.ends} $line]} {
+            return [join $found \n]
+        }
+    }
+    fail "$path has no subcircuit $name"
+}
+
+# Charge that one kick cancellation capacitor draws from VCM as it joins VCM and as it
+# returns to ground, in fC, with VCM held at its buffered level.
+proc params::cancel_charge {folder header netlist vcm_v} {
+    variable root
+    set name cancel
+    set cell [subcircuit [file join $root cells sar_adc.sp] vcm_cancel]
+    set text [simulate $folder $name $header $netlist [list @cell@ $cell @vcm@ [format %.6f $vcm_v]]]
+    set values [figures $folder $name $text {rise_fc fall_fc joined returned}]
+    dict with values {
+        check {abs($joined - $vcm_v) < 1e-3} $folder $name "the capacitor reached $joined V of a vcm at $vcm_v V"
+        check {abs($returned) < 1e-3} $folder $name "the capacitor returned to $returned V, not ground"
+        check {$rise_fc > 0} $folder $name "the capacitor drew $rise_fc fC as it joined vcm"
+    }
+    return $values
+}
+
 # time and value pairs of a wrdata file of one vector
 proc params::read_table {path} {
     set pairs {}
@@ -820,6 +852,7 @@ proc params::extract {folder header netlist {trim_code 16}} {
     set joining [join_charge $folder $header $netlist [dict get $comparator join_ff]]
     set offsets [offset $folder $header $netlist]
     set vcm [vcm $folder $header $netlist $trim_code]
+    set cancel [cancel_charge $folder $header $netlist [dict get $vcm vcm_v]]
 
     set lines {}
     lappend lines "# corner: .temp and vref of the header" \
@@ -869,6 +902,8 @@ proc params::extract {folder header netlist {trim_code 16}} {
     foreach side $sides {
         lappend lines "join_charge $side [format %.4f [lindex $joining 0]] [format %.4f [lindex $joining 1]]"
     }
+    lappend lines "# cancel: charge that a kick cancellation capacitor draws from vcm as it joins vcm and as it returns to ground, cancel.sp" \
+        "cancel_charge_fc [format %.2f [dict get $cancel rise_fc]] [format %.2f [dict get $cancel fall_fc]]"
     lappend lines "# array_charge: bottom-plate buses to each other and to fixed nodes, one ac run for each bus, array.sp"
     foreach side $sides {
         foreach plate {8 7 6 5 4 3 2 1 0} {

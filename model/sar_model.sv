@@ -5,6 +5,8 @@ module sar_model (
     input  logic        preset,
     input  logic        compare,
     input  logic        clk_cmp,
+    input  logic        cancel_first,
+    input  logic        cancel_extra,
     input  logic [17:0] ctl_p,
     input  logic [17:0] ctl_n,
     output logic        outp,
@@ -29,6 +31,7 @@ module sar_model (
   real hold_charge_ff [2];
   real join_charge_fc [2];
   real join_charge_ff [2];
+  real cancel_rise_fc, cancel_fall_fc;
   real bus [2][9][9];
   real bus_ground [2][9];
   real ron_volts [TABLE];
@@ -246,6 +249,11 @@ module sar_model (
           join_charge_fc[side] = number(field[1], line);
           join_charge_ff[side] = number(field[2], line);
         end
+      end else if (name == "cancel_charge_fc") begin
+        if (count != 2) fail($sformatf("cancel_charge_fc takes the charges at rise and fall: %s", line));
+        mark(name, 1);
+        cancel_rise_fc = number(field[0], line);
+        cancel_fall_fc = number(field[1], line);
       end else if (name == "bus_ff") begin
         if (count != 4) fail($sformatf("bus_ff takes side, two plates and value: %s", line));
         side = side_of(field[0], line);
@@ -290,6 +298,7 @@ module sar_model (
 
     // every item, both sides
     foreach (scalars[k]) require(scalars[k], path);
+    require("cancel_charge_fc", path);
     for (int i = 0; i < 9; i++) begin
       require($sformatf("units p %0d", i), path);
       require($sformatf("units n %0d", i), path);
@@ -609,6 +618,17 @@ module sar_model (
   always @(posedge sample) start_sampling();
   always @(negedge sample) end_sampling();
   always @(ctl_p or ctl_n) if (!sample) move();
+
+  // kick cancellation: each capacitor draws its charge from VCM as it joins VCM, and little as it returns to ground
+  // Only whole 0-1 steps count, so the unknown level before reset moves nothing.
+  logic [1:0] cancel_was = 2'b00;
+  task automatic cancel_step(input int k, input logic level);
+    if (level === 1'b1 && cancel_was[k] === 1'b0) vcm_kick(cancel_rise_fc);
+    if (level === 1'b0 && cancel_was[k] === 1'b1) vcm_kick(cancel_fall_fc);
+    if (level === 1'b0 || level === 1'b1) cancel_was[k] = level;
+  endtask
+  always @(cancel_first) cancel_step(0, cancel_first);
+  always @(cancel_extra) cancel_step(1, cancel_extra);
 
   always @(posedge clk_cmp) begin
     decided = decide();

@@ -13,7 +13,7 @@ module tb_model;
   logic [9:0] code;
 
   sar_control control (.*);
-  sar_model model (.sample, .preset, .compare, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn, .parted);
+  sar_model model (.sample, .preset, .compare, .clk_cmp, .cancel_first, .cancel_extra, .ctl_p, .ctl_n, .outp, .outn, .parted);
 
   always #(PERIOD / 2) clk = ~clk;
 

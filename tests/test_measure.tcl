@@ -75,7 +75,6 @@ testing::fails strobe_garbled {strobes strobe_log_garbled.txt} "*no number for s
 testing::fails strobe_none {strobes strobe_log_idle.txt} "*conversion 1 has no strobe*"
 testing::fails strobe_short {measure::strobe_errors [case strobe_log_good.txt] 3 {3 4 5} 0.9 0.6} "*no number for cmp2_3*"
 testing::fails strobe_bad_idle {measure::strobe_errors [case strobe_log_good.txt] 2 {3 4 5} 0.9 0.6x} "*idle '0.6x'*"
-}
 
 # transitions of a converter whose codes follow shifted(): code k starts at (k - 512 - offset) / (1 + gain / 512) LSB
 set places {128 -128 384 -384 510 -510}

@@ -78,6 +78,46 @@ testing::check join_gain {convert $joining [centres {119 896}]} {123 892}
 testing::check join_one_side {convert [variant one_side_join {^join_charge n 0 0$} {join_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
 testing::check hold_other_side {convert [variant other_side_charge {^hold_charge n 0 0$} {hold_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
 
+# Kick cancellation on a 1000 pF VCM that does not recover: a capacitor that draws 1000 fC as it
+# joins VCM takes 1 mV off, and gives 0.4 mV back as it returns. Code 562 has the first cancellation
+# only, code 712 the extra decision's too. Each conversion gives the lowest VCM and VCM at its end
+# in mV, against the same run with no cancellation.
+proc cancel_run {name charges} {
+    set path [variant $name {^vcm_decap_pf .*$} {vcm_decap_pf 1000} {^vcm_recovery_ns .*$} {vcm_recovery_ns 1e6 1} \
+        {^cancel_charge_fc 0 0$} "cancel_charge_fc $charges"]
+    set base [file join $::scratch $name]
+    model::write_inputs $base.in [centres {562 712 562}]
+    model::run $::vvp $base.log [list +params=$path +mode=dc +noise=0 +inputs=$base.in +out=$base.codes +trace=$base.trace +traced=4]
+    set handle [open $base.trace]
+    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    return [lmap line $lines {lrange [regexp -all -inline {\S+} $line] 1 end}]
+}
+proc cancel_shift {charges} {
+    set conversion 0
+    set previous 0
+    set found {}
+    foreach with [cancel_run cancel_on $charges] without [cancel_run cancel_off {0 0}] {
+        lassign $with sample - - - vcm
+        if {$previous == 1 && $sample == 0} {incr conversion}
+        set previous $sample
+        set shift [expr {1e3 * ($vcm - [lindex $without 4])}]
+        if {$conversion >= 1 && $conversion <= 2} {
+            if {![dict exists $found low$conversion] || $shift < [dict get $found low$conversion]} {
+                dict set found low$conversion $shift
+            }
+            dict set found end$conversion $shift
+        }
+    }
+    return $found
+}
+set kicks [cancel_shift {1000 -400}]
+set swapped [cancel_shift {-400 1000}]
+foreach key {low1 end1 low2 end2} want {-1.0 -0.6 -2.6 -1.8} other {-0.6 -0.6 -1.8 -1.8} {
+    testing::near cancel_$key {dict get $kicks $key} $want 0.02
+    testing::near cancel_swapped_$key {dict get $swapped $key} $other 0.02
+}
+
 # a comparator offset of +1 LSB at every common mode moves each code down by one
 set offset [variant offset {^comparator_offset_mv 0.6 0$} "comparator_offset_mv 0.3 [expr {1e3 * $lsb}]\ncomparator_offset_mv 0.9 [expr {1e3 * $lsb}]"]
 testing::check offset_shift {convert $offset [centres {119 512 904}]} {118 511 903}
@@ -163,6 +203,8 @@ testing::fails hold_missing {error [refused [variant hold_missing {^hold_charge 
 testing::fails join_missing {error [refused [variant join_missing {^join_charge p 0 0\n} {}]]} "*join_charge p is missing*"
 testing::fails join_twice {error [refused [variant join_twice {^join_charge p 0 0$} "join_charge p 0 0\njoin_charge p 0 0"]]} "*join_charge p is given twice*"
 testing::fails hold_short {error [refused [variant hold_short {^hold_charge p 0 0$} {hold_charge p 0}]]} "*hold_charge takes side, charge at 0 V and slope*"
+testing::fails cancel_missing {error [refused [variant cancel_missing {^cancel_charge_fc 0 0\n} {}]]} "*cancel_charge_fc is missing*"
+testing::fails cancel_short {error [refused [variant cancel_short {^cancel_charge_fc 0 0$} {cancel_charge_fc 660}]]} "*cancel_charge_fc takes the charges at rise and fall*"
 testing::fails bus_missing {error [refused [variant bus_missing {^bus_ff p 8 7 0\n} {}]]} "*bus_ff p 8 7 is missing*"
 testing::fails bus_order {error [refused [variant bus_order {^bus_ff p 8 7 0$} {bus_ff p 7 8 0}]]} "*names the higher plate first*"
 testing::fails bus_negative {error [refused [variant bus_negative {^bus_ff p 8 7 0$} {bus_ff p 8 7 -1}]]} "*must not be negative*"

@@ -12,7 +12,7 @@ module tb_sar_control;
   logic [9:0] code;
 
   sar_control dut (.*);
-  sar_model model (.sample, .preset, .compare, .clk_cmp, .ctl_p, .ctl_n, .outp, .outn, .parted);
+  sar_model model (.sample, .preset, .compare, .clk_cmp, .cancel_first, .cancel_extra, .ctl_p, .ctl_n, .outp, .outn, .parted);
 
   always #(PERIOD / 2) clk = ~clk;
 
