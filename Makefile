@@ -63,10 +63,11 @@ crossings: all
 trim-drift: | $(BUILD)
 	signoff sim signoff/adc.toml vcm_trim --corner tt --samples 40 --out $(BUILD)/trim_drift | tee $(BUILD)/trim_drift.log
 
-# the converter's transitions at the search's thresholds by bisection, at tt on the extracted array, outside CI
+# the converter's transitions at the search's thresholds by bisection on the extracted array, outside CI
+TRANSITION_CORNER ?= tt
 transitions: all
-	signoff sim transitions/transitions.toml transitions --corner tt --samples 0 -j 1 --out $(BUILD)/transitions > $(BUILD)/transitions.log 2>&1; \
-		status=$$?; cat $(BUILD)/transitions.log; exit $$status
+	signoff sim transitions/transitions.toml transitions --corner $(TRANSITION_CORNER) --samples 0 -j 1 --out $(BUILD)/transitions_$(TRANSITION_CORNER) > $(BUILD)/transitions_$(TRANSITION_CORNER).log 2>&1; \
+		status=$$?; cat $(BUILD)/transitions_$(TRANSITION_CORNER).log; exit $$status
 
 # curves of the datasheet from the run folders of the last signoff run of signoff/adc.toml
 plots:

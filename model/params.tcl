@@ -10,7 +10,6 @@ namespace eval params {
     variable switch_period 60e-9
     variable switch_current 50e-6
     variable hold_inputs {0.0 0.2 0.4 0.6 0.8 1.0 1.2}
-    variable join_levels {0.0 0.3 0.6 0.9 1.2}
     variable offset_commons {0.30 0.45 0.60 0.75}
     variable noise_common 0.30
     variable join_common 0.45
@@ -435,34 +434,6 @@ proc params::hold_charge {folder header netlist array} {
 # The charge that the comparator's input switch keeps when it joins a plate held at each level,
 # beyond what it passes to the pair side, as a line against the level. The plate of the converter
 # loses it, so it enters the model with the other sign.
-proc params::join_charge {folder header netlist pair_ff} {
-    variable join_levels
-    set name join
-    set runs {}
-    set names {}
-    set k 0
-    foreach level $join_levels {
-        lappend runs "alterparam level = $level" "reset" "tran 0.02n 40n" \
-            "meas tran plate$k integ i(vmeter_plate) from=5n to=38n" \
-            "meas tran pair$k integ i(vmeter_pair) from=5n to=38n" \
-            "meas tran joined$k find v(pair_load) at=38n" \
-            "let kept$k = (plate$k - pair$k) * 1e15" "print kept$k joined$k"
-        lappend names kept$k joined$k
-        incr k
-    }
-    set text [simulate $folder $name $header $netlist [list @pair@ [format %.2f $pair_ff] @runs@ [join $runs \n]]]
-    set values [figures $folder $name $text $names]
-    set charges {}
-    set k 0
-    foreach level $join_levels {
-        set joined [dict get $values joined$k]
-        check {abs($joined - $level) < 1e-3} $folder $name "the pair side reached $joined V of a plate at $level V"
-        lappend charges [expr {-[dict get $values kept$k]}]
-        incr k
-    }
-    return [line $join_levels $charges]
-}
-
 # charge of a capacitance tabled against voltage, integrated from 0 V to a level, in fC for fF and V
 proc params::hold_table_charge {levels capacitances level} {
     if {[llength $levels] != [llength $capacitances] || [llength $levels] < 2} {
@@ -849,7 +820,6 @@ proc params::extract {folder header netlist {trim_code 16}} {
     set switch [sampling_switch $folder $header $netlist]
     set hold [hold_charge $folder $header $netlist $array]
     set comparator [comparator $folder $header $netlist]
-    set joining [join_charge $folder $header $netlist [dict get $comparator join_ff]]
     set offsets [offset $folder $header $netlist]
     set vcm [vcm $folder $header $netlist $trim_code]
     set cancel [cancel_charge $folder $header $netlist [dict get $vcm vcm_v]]
@@ -897,10 +867,6 @@ proc params::extract {folder header netlist {trim_code 16}} {
  ([format %.2f [dict get $hold hold_ff_p]] fF at 0.6 V), in fC at 0 V and fF against the input, hold.sp"
     foreach side $sides {
         lappend lines "hold_charge $side [format %.4f [dict get $hold hold_charge_${side}_fc]] [format %.4f [dict get $hold hold_charge_${side}_ff]]"
-    }
-    lappend lines "# join: charge that the comparator's input switch leaves on its plate at the join, in fC at 0 V and fF against the plate, join.sp"
-    foreach side $sides {
-        lappend lines "join_charge $side [format %.4f [lindex $joining 0]] [format %.4f [lindex $joining 1]]"
     }
     lappend lines "# cancel: charge that a kick cancellation capacitor draws from vcm as it joins vcm and as it returns to ground, cancel.sp" \
         "cancel_charge_fc [format %.2f [dict get $cancel rise_fc]] [format %.2f [dict get $cancel fall_fc]]"

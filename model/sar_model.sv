@@ -29,8 +29,6 @@ module sar_model (
   real comparator_ff [2];
   real hold_charge_fc [2];
   real hold_charge_ff [2];
-  real join_charge_fc [2];
-  real join_charge_ff [2];
   real cancel_rise_fc, cancel_fall_fc;
   real bus [2][9][9];
   real bus_ground [2][9];
@@ -238,17 +236,12 @@ module sar_model (
         mark($sformatf("%s %s", name, field[0]), 1);
         if (name == "top_ground_ff") top_ground[side] = not_negative(number(field[1], line), line);
         else                         comparator_ff[side] = not_negative(number(field[1], line), line);
-      end else if (name == "hold_charge" || name == "join_charge") begin
+      end else if (name == "hold_charge") begin
         if (count != 3) fail($sformatf("%s takes side, charge at 0 V and slope: %s", name, line));
         side = side_of(field[0], line);
         mark($sformatf("%s %s", name, field[0]), 1);
-        if (name == "hold_charge") begin
-          hold_charge_fc[side] = number(field[1], line);
-          hold_charge_ff[side] = number(field[2], line);
-        end else begin
-          join_charge_fc[side] = number(field[1], line);
-          join_charge_ff[side] = number(field[2], line);
-        end
+        hold_charge_fc[side] = number(field[1], line);
+        hold_charge_ff[side] = number(field[2], line);
       end else if (name == "cancel_charge_fc") begin
         if (count != 2) fail($sformatf("cancel_charge_fc takes the charges at rise and fall: %s", line));
         mark(name, 1);
@@ -315,7 +308,6 @@ module sar_model (
     end
     foreach (sides[k]) begin
       require({"hold_charge ", sides[k]}, path);
-      require({"join_charge ", sides[k]}, path);
       for (int i = 0; i < 9; i++) begin
         require($sformatf("bus_ground_ff %s %0d", sides[k], i), path);
         for (int j = 0; j < i; j++) require($sformatf("bus_ff %s %0d %0d", sides[k], i, j), path);
@@ -549,9 +541,10 @@ module sar_model (
       end
       if (track_start == $realtime) value = input_at(s, $realtime);
       if (noise_on) value += $sqrt(BOLTZMANN * (temperature_c + 273.15) / (sampled_ff * 1e-15)) * gaussian();
-      // the sampling switch's charge at the hold edge and the comparator switch's at the join, in fC on the side's sampled fF
+      // The sampling switch's charge at the hold edge, in fC on the side's sampled fF. The comparator
+      // switch's charge at the join is not added: it depends on the plate's present level and comes
+      // back as the plates meet at the decision.
       value += (hold_charge_fc[s] + hold_charge_ff[s] * value) / sampled_ff;
-      value += (join_charge_fc[s] + join_charge_ff[s] * value) / sampled_ff;
       sampled[s] = value;
       control = control_of(s);
       for (int i = 0; i < 9; i++) held[s][i] = level(control[2*i+1 -: 2], vcm);

@@ -73,9 +73,6 @@ testing::check hold_cancels {convert $cancelled [centres {119 896}]} {119 896}
 set common [variant common {^hold_charge p 0 0$} {hold_charge p 5 0} {^hold_charge n 0 0$} {hold_charge n 5 0}]
 testing::check hold_common {convert $common [centres {119 512 904}]} {119 512 904}
 testing::check hold_one_side {convert [variant one_side_charge {^hold_charge p 0 0$} {hold_charge p 6 0}] [centres {119 512 904}]} {120 513 905}
-set joining [variant joining {^join_charge p 0 0$} {join_charge p 0 -25.6} {^join_charge n 0 0$} {join_charge n 0 -25.6}]
-testing::check join_gain {convert $joining [centres {119 896}]} {123 892}
-testing::check join_one_side {convert [variant one_side_join {^join_charge n 0 0$} {join_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
 testing::check hold_other_side {convert [variant other_side_charge {^hold_charge n 0 0$} {hold_charge n 6 0}] [centres {119 512 904}]} {118 511 903}
 
 # Kick cancellation on a 1000 pF VCM that does not recover: a capacitor that draws 1000 fC as it
@@ -200,8 +197,8 @@ testing::fails negative {error [refused [variant negative {^plate_ff p 8 1280$} 
 testing::fails out_of_order {error [refused [variant order {^switch_ron_ohm 0 0$} "switch_ron_ohm 0.6 1\nswitch_ron_ohm 0.3 1"]]} "*out of order*"
 testing::fails fractions {error [refused [variant fractions {^vcm_recovery_ns 1 1$} "vcm_recovery_ns 1 0.5\nvcm_recovery_ns 2 0.4"]]} "*fractions sum to 0.9*"
 testing::fails hold_missing {error [refused [variant hold_missing {^hold_charge n 0 0\n} {}]]} "*hold_charge n is missing*"
-testing::fails join_missing {error [refused [variant join_missing {^join_charge p 0 0\n} {}]]} "*join_charge p is missing*"
-testing::fails join_twice {error [refused [variant join_twice {^join_charge p 0 0$} "join_charge p 0 0\njoin_charge p 0 0"]]} "*join_charge p is given twice*"
+testing::fails hold_twice {error [refused [variant hold_twice {^hold_charge p 0 0$} "hold_charge p 0 0\nhold_charge p 0 0"]]} "*hold_charge p is given twice*"
+testing::fails join_charge_unknown {error [refused [variant join_charge_unknown {^hold_charge p 0 0$} "hold_charge p 0 0\njoin_charge p 0 0"]]} "*unknown item 'join_charge'*"
 testing::fails hold_short {error [refused [variant hold_short {^hold_charge p 0 0$} {hold_charge p 0}]]} "*hold_charge takes side, charge at 0 V and slope*"
 testing::fails cancel_missing {error [refused [variant cancel_missing {^cancel_charge_fc 0 0\n} {}]]} "*cancel_charge_fc is missing*"
 testing::fails cancel_short {error [refused [variant cancel_short {^cancel_charge_fc 0 0$} {cancel_charge_fc 660}]]} "*cancel_charge_fc takes the charges at rise and fall*"
