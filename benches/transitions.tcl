@@ -2,6 +2,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib converter_deck.tcl]
+source [file join $root benches lib ideal_parts.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -32,11 +33,13 @@ set transitions {640 384 896 128 768 256 1022 2}
 set ways 3
 set rounds 4
 set half_width_lsb 1.5
+set ideal_part {}
 foreach {option value} $argv {
     switch -- $option {
         --ways {set ways $value}
         --rounds {set rounds $value}
         --half-width {set half_width_lsb $value}
+        --ideal {set ideal_part $value}
         default {stop "unknown option $option"}
     }
 }
@@ -47,6 +50,9 @@ foreach name {ways rounds} {
 }
 if {![string is double -strict $half_width_lsb] || $half_width_lsb <= 0} {
     stop "half-width must be a number of LSB above zero"
+}
+if {$ideal_part ne "" && $ideal_part ni $ideal_parts::parts} {
+    stop "--ideal takes one of [join $ideal_parts::parts {, }], not '$ideal_part'"
 }
 if {$ways > 3} {
     stop "at most three ngspice runs at a time"
@@ -69,18 +75,31 @@ if {[catch {converter_deck::link_logic $folder} message]} {
 if {[catch {converter_deck::trim_code $folder $header $netlist $vddd} trim_code]} {
     stop $trim_code
 }
+set vcm_level {}
+if {$ideal_part eq "vcm"} {
+    set handle [open [file join $folder trim.log]]
+    set trim_text [read $handle]
+    close $handle
+    if {[catch {ideal_parts::trimmed_vcm $trim_text $vref} vcm_level]} {
+        stop $vcm_level
+    }
+}
 
 # a deck of one input a transition, started in the background
 proc start {name inputs} {
-    global folder header netlist vref corner trim_code stop_time transitions
+    global folder header netlist vref corner trim_code stop_time transitions ideal_part vcm_level
     set saves [concat [converter_deck::code_saves] {v(xadc.top_p) v(xadc.top_n) v(xadc.vcm) v(xadc.clk_cmp)}]
     set deck [concat [converter_deck::circuit "transitions at $corner, $name" $header $netlist $vref $inputs $trim_code] \
         "" [converter_deck::control $saves $stop_time]]
     lassign [converter_deck::code_measures [llength $transitions]] lines names
     lappend deck {*}$lines ".endc" ".end"
+    set text [join $deck \n]
+    if {$ideal_part ne ""} {
+        set text [ideal_parts::apply $text $ideal_part $vcm_level]
+    }
     set path [file join $folder $name.sp]
     set handle [open $path w]
-    puts $handle [join $deck \n]
+    puts $handle $text
     close $handle
     set here [pwd]
     cd $folder
@@ -174,6 +193,9 @@ foreach code $transitions {
 
 puts "transitions: $deck_count decks in $rounds rounds took [expr {[clock seconds] - $began}] s at $corner"
 puts "trim_code = $trim_code"
+if {$ideal_part ne ""} {
+    puts "ideal_part = $ideal_part"
+}
 set places {}
 set ideals {}
 set widest 0.0
