@@ -98,3 +98,44 @@ proc model::vcm_kick {path conversion window} {
     }
     return [expr {max($high - $before, $before - $low)}]
 }
+
+# Inputs of a sweep across several transitions, one input a transition in the order given at each step,
+# so that every conversion follows the same codes as in the transition bench's decks.
+proc model::sweep_inputs {places half_width step} {
+    if {![string is double -strict $step] || ![string is double -strict $half_width] || $step <= 0 || $half_width <= 0} {
+        error "model: a sweep needs a step and a half-width above zero"
+    }
+    set count [expr {int(round(2.0 * $half_width / $step))}]
+    set inputs {}
+    for {set k 0} {$k <= $count} {incr k} {
+        foreach place $places {
+            lappend inputs [expr {$place - $half_width + $k * $step}]
+        }
+    }
+    return $inputs
+}
+
+# brackets of the transitions at the codes given from the inputs and codes of a sweep made by sweep_inputs
+proc model::sweep_brackets {transitions inputs codes zone} {
+    set width [llength $transitions]
+    if {[llength $inputs] != [llength $codes] || [llength $inputs] % $width != 0 || ![llength $inputs]} {
+        error "model: [llength $codes] codes for [llength $inputs] inputs of a sweep across $width transitions"
+    }
+    set brackets {}
+    for {set i 0} {$i < $width} {incr i} {
+        set transition [lindex $transitions $i]
+        set points {}
+        for {set j $i} {$j < [llength $inputs]} {incr j $width} {
+            set found [lindex $codes $j]
+            if {![string is integer -strict $found]} {
+                error "model: '$found' is not a code"
+            }
+            lappend points [list [lindex $inputs $j] [expr {$found >= $transition}]]
+        }
+        if {[catch {measure::bracket $points $zone} bracket]} {
+            error "model: transition at code $transition: $bracket"
+        }
+        lappend brackets $bracket
+    }
+    return $brackets
+}

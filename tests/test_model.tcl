@@ -221,5 +221,25 @@ testing::fails kick_garbled {model::vcm_kick [file join $here cases model_trace_
 testing::fails kick_absent {model::vcm_kick [file join $here cases model_trace_absent.txt] 2 375e-9} "*can't read trace*"
 testing::fails kick_not_trace {model::vcm_kick [file join $here cases model_codes_short.txt] 2 375e-9} "*no model trace*"
 
+# sweeps across two transitions, at 5.3 for code 5 and at 1.7 for code 2, in both orders
+proc sweep_codes {inputs transitions} {
+    set codes {}
+    foreach volts $inputs transition [lrepeat [expr {[llength $inputs] / [llength $transitions]}] {*}$transitions] {
+        set edge [dict get {5 5.3 2 1.7} $transition]
+        lappend codes [expr {$volts >= $edge ? $transition : $transition - 1}]
+    }
+    return $codes
+}
+set inputs [model::sweep_inputs {5 2} 1 0.25]
+testing::check sweep_inputs {lrange $inputs 0 3} {4.0 1.0 4.25 1.25}
+testing::check sweep_length {llength $inputs} 18
+testing::check sweep_brackets {model::sweep_brackets {5 2} $inputs [sweep_codes $inputs {5 2}] 0.0} {{5.25 5.5} {1.5 1.75}}
+set swapped [model::sweep_inputs {2 5} 1 0.25]
+testing::check sweep_swapped {model::sweep_brackets {2 5} $swapped [sweep_codes $swapped {2 5}] 0.0} {{1.5 1.75} {5.25 5.5}}
+testing::fails sweep_short {model::sweep_brackets {5 2} $inputs [lrange [sweep_codes $inputs {5 2}] 0 end-1] 0.0} "*17 codes for 18 inputs*"
+testing::fails sweep_garbled {model::sweep_brackets {5 2} $inputs [lreplace [sweep_codes $inputs {5 2}] 3 3 l] 0.0} "*'l' is not a code*"
+testing::fails sweep_outside {model::sweep_brackets {5 2} $inputs [lrepeat 18 9] 0.0} "*code 5*do not bracket*"
+testing::fails sweep_no_step {model::sweep_inputs {5 2} 1 x} "*step and a half-width*"
+
 file delete -force $scratch
 testing::finish
