@@ -194,7 +194,7 @@ foreach code $transitions {
 puts "transitions: $deck_count decks in $rounds rounds took [expr {[clock seconds] - $began}] s at $corner"
 puts "trim_code = $trim_code"
 if {$ideal_part ne ""} {
-    puts "ideal_part = $ideal_part"
+    puts "transitions: ideal $ideal_part in every deck"
 }
 set places {}
 set ideals {}
