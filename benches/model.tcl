@@ -132,4 +132,27 @@ if {abs($energy - 2.9375) > 1e-3} {
 }
 figure switching_energy_ideal_cu_vref2 %.4f $energy
 
+# Transitions at the search's thresholds, where the transition bench finds them on transistors, from
+# one sweep of 0.02 LSB steps over 3 LSB about each, so that VCM carries over from conversion to conversion
+set began [clock seconds]
+set thresholds {640 384 896 128 768 256 1022 2}
+set lsb [expr {2.4 / 1024}]
+set inputs [model::sweep_inputs [lmap code $thresholds {expr {($code - 512) * $lsb}}] [expr {1.5 * $lsb}] [expr {0.02 * $lsb}]]
+set inputs_path [file join $folder model_sweep_inputs.txt]
+set codes_path [file join $folder model_sweep_codes.txt]
+model::write_inputs $inputs_path $inputs
+if {[catch {
+    model::run $vvp [file join $folder model_sweep.log] [concat $common +mode=dc +noise=0 +mismatch=0 \
+        +inputs=$inputs_path +out=$codes_path]
+    set brackets [model::sweep_brackets $thresholds $inputs [model::read_codes $codes_path [llength $inputs]] [expr {0.1 * $lsb}]]
+    measure::transition_fit [lmap bracket $brackets {expr {([lindex $bracket 0] + [lindex $bracket 1]) / 2 / $lsb}}] \
+        [lmap code $thresholds {expr {$code - 512}}]
+} line]} {
+    stop "transitions: $line"
+}
+took "sweep of [llength $inputs] conversions across [llength $thresholds] transitions" $began
+figure transition_offset_lsb %.4f [dict get $line offset_lsb]
+figure transition_gain_error_lsb %.4f [dict get $line gain_error_lsb]
+figure transition_fit_error_lsb %.4f [dict get $line fit_error_lsb]
+
 puts [join $figures \n]

@@ -72,7 +72,7 @@ The real-number model (model/) runs in Icarus around the unchanged conversion co
 
     signoff sim signoff/adc.toml model --corner ss_hot
 
-`make transitions` finds the converter's transitions at the search's thresholds (±128, ±256 and ±384 LSB, and next to each end) by bisection at tt on the extracted array, and prints the gain error of the line through them. It runs 12 decks of eight conversions, three at a time, in about 35 minutes, outside CI. For attribution, `signoff sim transitions/transitions.toml transitions --corner tt -D options="--ideal vcm"` writes every deck with one part made ideal and leaves the cells as they are: comparator (a behavioural comparator that decides on the top plates, with no input switch and no input capacitance), preset (the middle nodes grounded through ideal switches while preset is high) or vcm (an ideal source at the trimmed VCM in place of the buffer's output).
+`make transitions` finds the converter's transitions at the search's thresholds (±128, ±256 and ±384 LSB, and next to each end) by bisection on the extracted array, and prints the gain error of the line through them, at tt or at the corner named by TRANSITION_CORNER (ss_cold, ss_hot or ff_cold). It runs 12 decks of eight conversions, three at a time, in 35 to 60 minutes, outside CI. The model bench finds the same transitions in the model, from a sweep in 0.02 LSB steps. For attribution, `signoff sim transitions/transitions.toml transitions --corner tt -D options="--ideal vcm"` writes every deck with one part made ideal and leaves the cells as they are: comparator (a behavioural comparator that decides on the top plates, with no input switch and no input capacitance), preset (the middle nodes grounded through ideal switches while preset is high) or vcm (an ideal source at the trimmed VCM in place of the buffer's output).
 
 `make flow` hardens sar_control through the stock OpenROAD flow for sky130hd and prints its violations and its setup and hold slack at the slow and fast library corners. `make logic-bench` runs the reset test and the self-checking bench around the model.
 
