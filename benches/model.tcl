@@ -145,12 +145,15 @@ if {[catch {
     model::run $vvp [file join $folder model_sweep.log] [concat $common +mode=dc +noise=0 +mismatch=0 \
         +inputs=$inputs_path +out=$codes_path]
     set brackets [model::sweep_brackets $thresholds $inputs [model::read_codes $codes_path [llength $inputs]] [expr {0.1 * $lsb}]]
-    measure::transition_fit [lmap bracket $brackets {expr {([lindex $bracket 0] + [lindex $bracket 1]) / 2 / $lsb}}] \
-        [lmap code $thresholds {expr {$code - 512}}]
+    set places [lmap bracket $brackets {expr {([lindex $bracket 0] + [lindex $bracket 1]) / 2 / $lsb}}]
+    measure::transition_fit $places [lmap code $thresholds {expr {$code - 512}}]
 } line]} {
     stop "transitions: $line"
 }
 took "sweep of [llength $inputs] conversions across [llength $thresholds] transitions" $began
+foreach code $thresholds place $places {
+    figure transition_error_${code}_lsb %.4f [expr {$place - ($code - 512)}]
+}
 figure transition_offset_lsb %.4f [dict get $line offset_lsb]
 figure transition_gain_error_lsb %.4f [dict get $line gain_error_lsb]
 figure transition_fit_error_lsb %.4f [dict get $line fit_error_lsb]
