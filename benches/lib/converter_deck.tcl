@@ -162,10 +162,10 @@ proc converter_deck::control {saves stop} {
     return [list ".control" \
         "set num_threads=1" \
         "save [join $saves { }]" \
-        "* KLU and the usual truncation tolerance for the A devices bring a corner to minutes. At most 0.5 ns a step:" \
-        "* with 1 ns the code-904 input coded 905 at ss_cold, and 904 with 0.5 or 0.2 ns." \
-        "option klu xtrtol=7" \
-        "tran 0.5n $stop" \
+        "* KLU, at most 1 ns a step. The A devices keep the default truncation tolerance: with xtrtol=7" \
+        "* the code-119 and code-904 inputs coded 118 or 119 and 905 at ss_cold, with 0.2 to 1 ns steps." \
+        "option klu" \
+        "tran 1n $stop" \
         ]
 }
 
