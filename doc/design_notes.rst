@@ -135,6 +135,30 @@ code_error_lsb          1      1       1        1
 - 66 units on the first transition, with 56 on the extra decision, gave 1.235 mV at tt, because the buffer undoes most of a lower VCM before the quarter decision.
 - 56 units with 13 rows of decoupling (473 pF) gave 1.125 mV at tt, 1.073 mV at ss_hot and 0.997 mV at ss_cold, but 1.204 mV at ff_cold, where the first transition is cancelled 0.15 mV short. The decoupling is 14 rows (509 pF), about 0.03 mm2 more than 400 pF. With both cancellations switched to VCM the buffer's phase margin is 68.9 degrees at tt with 400 pF, and 63.0 to 65.1 degrees at the four corners with 509 pF. Start-up takes 2.0 to 8.3 us.
 
+Gain at the search's thresholds
+-------------------------------
+
+The transition bench finds the transitions at the search's thresholds by bisection, 12 decks of eight conversions, on the extracted array with the rest schematic, at the trim search's code (15 at every corner). Its copies make one part ideal in every deck and leave the cells as they are. The model bench finds the same transitions in the model, from a sweep of 0.02 LSB steps. Errors are in LSB, the transition less its ideal place, so a negative error above mid-scale and a positive one below it are a gain above 1. The decks ran with three settings: A, 1 ns steps with the A devices' truncation tolerance at 7 (xtrtol=7, the converter deck up to commit 9b44173, runs at commit 0bda14c unless named); B, 0.5 ns with xtrtol=7 (commit c90f070); C, 1 ns with the default tolerance (commit 6530a6a, the converter deck now).
+
+===========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
+case                         640     384     896     128     768     256     1022    2       offset  gain    fit
+===========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
+tt, A (d7ec71a)              -0.246  +0.270  -0.246  +0.199  -0.106  +0.129  -0.106  -0.035  0.018   0.174   0.244
+tt, A, ideal comparator      -0.223  +0.223  -0.223  +0.152  -0.035  +0.082  -0.082  -0.012  0.015   0.140   0.202
+tt, A, ideal preset          -0.223  +0.223  -0.223  +0.152  -0.106  +0.129  -0.035  -0.035  0.015   0.137   0.203
+tt, A, ideal VCM             -0.270  +0.270  -0.270  +0.176  -0.082  +0.129  -0.059  +0.012  0.012   0.173   0.238
+tt, B                        -0.246  +0.246  -0.270  +0.223  -0.082  +0.152  -0.035  -0.059  0.009   0.157   0.216
+ss_cold, A                   -0.293  +0.270  -0.434  +0.363  -0.223  +0.246  -0.270  +0.328  0.002   0.420   0.187
+ss_cold, B                   -0.246  +0.293  -0.481  +0.422  -0.199  +0.270  -0.387  +0.387  -0.007  0.487   0.164
+ss_hot, A                    -0.246  +0.141  -0.387  +0.316  -0.152  +0.234  -0.387  +0.176  0.038   0.369   0.154
+model tt (c90f070)           -0.21   +0.21   -0.33   +0.31   -0.15   +0.11   -0.43   +0.39   0.013   0.411   0.120
+model ss_cold                -0.19   +0.19   -0.23   +0.25   -0.09   +0.07   -0.31   +0.27   0.005   0.298   0.121
+model ss_hot                 -0.25   +0.23   -0.39   +0.41   -0.19   +0.17   -0.51   +0.49   0.005   0.508   0.118
+model ff_cold                -0.23   +0.23   -0.33   +0.31   -0.13   +0.11   -0.43   +0.39   0.010   0.411   0.138
+===========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
+
+Brackets are 0.023 LSB wide, 0.047 LSB at ss_cold and ss_hot. Under setting A the comparator's input switch and the preset each account for about 0.035 LSB of the transistors' gain at tt, and VCM for none of it; the rest lies in the array, the sampling switches and the plate switches, which no copy makes ideal. The deck's settings move single transitions by up to 0.12 LSB at ss_cold, more than the brackets. Against the model's 0.41 LSB at tt, 0.51 LSB at ss_hot and 0.30 LSB at ss_cold, the transistors' gains differ by 0.24 (A) and 0.25 LSB (B) at tt, 0.14 LSB at ss_hot (A), and 0.12 (A) and 0.19 LSB (B) at ss_cold. The model is high at tt and ss_hot and low at ss_cold, so no one term of it moves all three toward the transistors.
+
 Real-number model
 -----------------
 
@@ -146,6 +170,11 @@ Real-number model
 - A free fit of two exponentials to the VCM recovery started 8% above the kick and merged its time constants into pairs with fractions of about 14. The fit now starts at the measured kick and keeps its time constants at least 1.5 times apart, and leaves 12 to 22 uV of misfit.
 - The offset search of the extraction took 41 s with a 20 ps step. A wide first search and then windows of 2 mV, with a 100 ps step, give the same offsets within 0.08 mV in 12 to 17 s.
 - With its bootstrapped input switches unboosted at the operating point, the comparator's noise read 0.257 mV at a 0.75 V common mode at ff_cold. The noise run stays at 0.30 V, as in the comparator bench, and checks that the switch gate stands more than 0.5 V over its pin.
+- The model's gain was 0.53 LSB high at the code-904 input at every corner, because it counted the array-side parasitic (3.3 fF a side) and the half units' middle nodes but nothing that takes charge off the plates. The sampling switch leaves charge on its plate at the hold edge that falls with the input (hold_charge, -4.3 fF against the input at tt, from a block deck of two switches on the drawn array), and the model now adds it, with the top-plate route of sar_adc (2 fF a side).
+- A second term, the charge that the comparator's input switch takes at the join (-5.5 fF against the plate at tt, from a deck of the switch alone), was first added in the same way. It gave the model -0.59 LSB of gain at tt against +0.17 LSB from the transistors' transitions, and at ff_cold the model coded 120, 895 and 903 where the transistors coded 119, 896 and 904. That charge stays in the switch while it is on and follows the plate's present level, so it returns as the two plates meet at the decision, where the sampling switch's charge at the hold edge is fixed by the input. The term was removed, and the model gives +0.40 LSB at tt. The deck also drove release and join 2 ns apart, where the comparator now parts them by 34 to 91 ps, and with that timing the slope read -3.2 fF.
+- model_gain_agreement missed at ss_cold (0.353 LSB against 0.25), with the transistors coding 905 for the code-904 input and the model 904. Three attempts. First, the join term's removal above, which brought ff_cold from 1.16 LSB to 0. Second, the hold charge as a table through the block deck's seven levels instead of a line: its pedestal changes by 1.8 mV from 0 to 0.2 V and by 0.2 to 0.8 mV a step above, so the line overstates it near mid-scale and understates it at the ends. The model's gain at the thresholds stayed within 0.02 LSB (0.416 at tt, 0.320 at ss_cold), but its fit error rose to 0.24, 0.36 and 0.38 LSB at tt, ss_cold and ff_cold against 0.16 to 0.24 LSB on transistors, and its ENOB fell by up to 0.13 bit, so the line stands (model bench runs on a work tree of commit 9b44173, not committed). Third, the converter's deck run by hand under the sign-off command's start-up file. At ss_cold, with xtrtol=7 it coded 119 and 905 with 1 ns steps, 118 and 905 with 0.5 ns and 118 and 904 with 0.2 ns; with the default tolerance it coded 119 and 904 with 1 ns (542 s) and with 0.2 ns (756 s). With the default tolerance and 1 ns the bench coded all six inputs at tt, ss_cold and ff_cold but 905 at ss_hot (commit 6530a6a), and 0.2 ns coded 904 there (605 s). The code-904 input lies within the simulator's error of a transition at ss, so the converter deck now steps at most 0.2 ns with the default tolerance.
+- Runs of the deck by hand without the sign-off command's start-up file (no HSPICE compatibility mode) coded all six inputs at ss_cold under every step and tolerance tried, and were set aside.
+- The model bench stopped at its parameter extraction, because the cancellation deck instantiates dac_switch and the bench's cell list in signoff/adc.toml left it out (the converter bench, which has it, ran). dac_switch is now among the model bench's cells.
 - In Tcl regular expressions \b is a backspace, so the converter bench's scan for ngspice error lines never matched. It uses \y.
 
 Conversion control flow
@@ -163,10 +192,9 @@ Open cases
 
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
-- The converter bench steps at most 1 ns with the usual truncation tolerance (xtrtol=7). Its 1-LSB code errors at ss_cold and ss_hot have not been compared with a run at a finer step.
 - The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it is 3.9 Cu VREF^2, since the joined comparator input adds 8 to 9 units to each top plate.
-- The model's gain error is about 0.53 LSB at the code-904 input at every corner (0.4 LSB from the array-side parasitic, 0.15 LSB from the half units' middle nodes). The transistor-level converter shows 0.54 to 0.70 LSB at ss but 0.08 LSB at tt and ff_cold, so the model codes 118, 897 and 905 where the transistors code 119, 896 and 904, and model_error_lsb is exactly 1 at every corner. What cancels the gain error in the transistors at tt and ff has not been found. The comparator's input capacitance is taken at a 0.45 V common mode only, and charge injection of the switches is not in the model.
-- The model's VCM kick during the code-639 conversion peaked at 1.83 mV against 2.71 mV in the transistors at tt before the cancellation, and its carry-over was 0.6 against 0.84 mV. The transistors show no spike through a series resistance (VCM kick, above). Their kick is 0.65 to 0.67 pC a 64-unit move, while the model counts the charge through the plates alone.
+- The model's VCM kick during the code-639 conversion peaks at 0.71 mV against 0.85 mV in the transistors at tt, and 0.61 against 0.79 mV at ss_cold, with both cancellations in place (converter at commit 1b12b39). It counts the charge through the plates, the bottom-plate buses' coupling and the cancellation capacitors, but not the drain junctions and gate charge of the plate switches (0.06 pC a 64-unit move, VCM kick above).
+- The model's gain at the search's thresholds differs from the transistors' by 0.12 to 0.25 LSB (gain at the search's thresholds, above), high at tt and ss_hot and low at ss_cold. The six codes of the converter do not show it, and model_gain_agreement on them holds only while no input lies within that difference of a transition.
 - The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
 - The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (2926 fF at tt, 3401 fF at ss_hot) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
 - The join time constant reaches 0.65 ns at ss, 125 C with low passives, under its 1 ns row but with little margin.

@@ -117,3 +117,113 @@ The plan for the model, the drawn array and the remaining logic was read against
      - A project row on the model's ENOB at ss_hot on five seeds, whose block simulations carry each seed's mismatch; comparator_offset_shift at ss_hot as well; the unit sigma from the kit's MIM matching, drawn by the model from the run's seed.
      - major
      - model bench at ss_hot with five samples (model_enob_seeds); comparator_offset at ss_hot (comparator_offset_shift).
+
+Review of the model, flow and datasheet landing
+-----------------------------------------------
+
+The landed converter, model, flow, trim and datasheet were read as at a design review: a clean CI run, the device-stress waveform broken down device by device, the array's extraction reduced to its capacitance matrix, the model on 48 inputs beside the search's thresholds, the transistors on six inputs that no bench uses, and the README, datasheet and trim tried as a new user and a test floor would. Rows marked as later work are covered by the drawn comparator, trim and datasheet work, or by the two-channel macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 9 33
+
+   * - id
+     - finding
+     - fix
+     - severity
+     - covered by
+   * - W1
+     - The comparator parted on sample, a cycle after preset had returned the plates. At ss_cold the low plate fell to -0.27 V while joined, and the part came at a plate of 1.15 V, 250 mV over the rails on the input switch's cascode.
+     - The control has a compare output that rises with the hold edge and falls on the edge that reads the last decision, and the comparator joins and parts on it. The input switch has a w=1.26 lvt cascode, gate_low held at vdda while joined, and release ahead of join at turn-on. A reset clears compare at once and returns the plates only once the comparator reports parted (G6).
+     - blocker for a release
+     - device_stress at every corner, with conversions that end at plates of 0.75 to 0.78 V and a reset mid-conversion; the comparator's join rows at every corner.
+   * - W2
+     - The model's gain was 0.13% high. It coded 1 LSB high on three of six inputs that no bench uses and on 23 of 48 inputs beside the thresholds, and model_agreement sat exactly at its 1 LSB limit at every corner.
+     - The model adds the charge that the sampling switch leaves on its plate at the hold edge, from a block deck of two switches on the drawn array, and the top-plate route of sar_adc. A join charge of the comparator's input switch was tried and left out, since it returns as the plates meet (design notes, real-number model). The transition bench finds the transistors' gain to 0.05 LSB (tt, ss_cold and ss_hot run); its copies with an ideal comparator, preset or VCM at tt leave 0.14, 0.14 and 0.17 LSB of its 0.17 LSB, so the rest lies in the array and its switches. The model's gain at the same transitions differs from the transistors' by 0.12 to 0.25 LSB; the six codes agree once the converter deck steps at most 0.2 ns with the default truncation tolerance, since the code-904 input lies near a transition at ss.
+     - major
+     - converter at every corner (model_error_lsb, gain_error_lsb, model_gain_error_lsb, project row model_gain_agreement); the transition bisection (`make transitions`), recorded in the design notes.
+   * - W3
+     - The first DAC transition kicked VCM by 2.71 mV at tt, and VCM sat up to 1.49 mV off idle at the quarter-VREF strobe and 2.13 mV after the extra decision's move.
+     - A capacitor of 56 MIM units is switched from GND to VCM at the first transition and another at the extra decision's 64-unit move, each drawing 0.667 pC at tt against 0.654 to 0.672 pC of the move, and both return to GND at the output cycle. The quarter decision's 32-unit move is not marked by the control and is not cancelled, so the VCM decoupling grew from 400 to 509 pF. The kick's charge account is in the design notes.
+     - major for the second channel
+     - converter at every corner (vcm_strobe_error_mv, project row vcm_strobe_error).
+   * - W4
+     - The model's VCM kick counted only the charge through the plates, 1.83 against 2.71 mV.
+     - The model adds the bottom-plate buses' coupling to each other and to ground from the extracted array to the charge of every move, and the cancellation capacitors' charge at their rise and fall from a block deck of the cell.
+     - minor
+     - converter (the model run on the same six inputs).
+   * - W5
+     - The trim tool replaced its readings when the output named the input, passed a die it could not trim with exit 0, wrote its file with mode 0600, refused a UTF-8 byte-order mark and named only the first bad row.
+     - Later work on the trim.
+     - major for a test floor
+     - tests of the trim package, with that work.
+   * - W6
+     - The datasheet's pins matched no view, the control had no start input, the trim pins sit in the vddd domain while the ladder's switches sit on vdda, and the datasheet left out the input sampling capacitance, the VREF charge, the digital power and the clock-to-code timing.
+     - Later work: a start input with the two-channel macro, the trim pins shown at unequal supplies, and the missing figures in the datasheet.
+     - major for an integrator
+     - logic bench, a ladder run at vddd 1.62 V with vdda 1.98 V, datasheet, with that work.
+   * - W7
+     - The converter tied the trim pins to code 16, which leaves VCM 0.16% high at tt.
+     - The converter runs at the code that the production trim search picks at its corner, with mismatch off (code 15 at tt).
+     - minor
+     - converter at every corner.
+   * - W8
+     - `make plots` and `make netlists` failed on a clean machine, the README's converter command started six simulations without saying so, and the tool list left out OpenROAD, Yosys, the flow scripts and KLayout's Python module.
+     - Later work on the README.
+     - minor
+     - a clean clone, with that work.
+   * - W9
+     - The bench library and the model include each other, the board is written out in twelve decks, and the model's text parser sits inside sar_model.sv.
+     - Later work: one measurement library, one board include, and the parser moved out of the model.
+     - minor
+     - reading, and each changed bench run at tt, with that work.
+   * - W10
+     - The decoupling (400 pF on VCM, 220 pF on VREF, 110 pF on VDDA) is 0.21 to 0.23 mm2 of a 0.25 to 0.27 mm2 macro, and the datasheet left out the VDDA decoupling.
+     - Later work: stated in the datasheet, and revisited when the macro is assembled.
+     - major for the product, not for a row
+     - datasheet, with that work.
+
+Review of the plan for the second channel and the drawn comparator
+------------------------------------------------------------------
+
+The plan for the two-channel macro, the start input and the drawn comparator was read against the specification, the locked rows and the measured figures of the landed design, by reading, small charge-balance scripts and one simulation of the sampling switch alone at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 9 33
+
+   * - id
+     - finding
+     - fix
+     - severity
+     - covered by
+   * - G1
+     - The buffer's recovery time constant is 160 ns or more into 400 pF, so at least 1.29 mV of the first kick is left at the quarter-VREF strobe with one channel and 2.58 mV with two in step, against 1.2 mV, and more decoupling costs phase margin.
+     - The input-independent first kick and the extra decision's 64-unit move are cancelled at their source by capacitors switched from GND to VCM at those transitions (W3).
+     - blocker
+     - converter (vcm_strobe_error_mv) at every corner now; the two-channel converter and the model at every start offset with the second channel.
+   * - G2
+     - A sampling switch left tracking loses its boost through the cascode's leakage, so a start held low for a PWM period would sample with a 100 ns time constant.
+     - Later work: the control idles in hold while start is low, and a start begins three tracking cycles.
+     - major
+     - a run with start held low for 100 us at ss_hot, with the second channel.
+   * - G3
+     - Staggered starts do not keep the two channels' kicks apart, since every offset puts one channel's first kick within two cycles before some of the other's strobes.
+     - Later work: a start per channel, and the VCM budget held at every offset.
+     - major
+     - the model at every start offset and the worst offset on transistors, with the second channel.
+   * - G4
+     - The two-channel converter doubles the devices, 480 to 1030 s a run, which pushes CI past 30 minutes.
+     - Later work: one dual run timed first, simultaneous mode at four corners in CI, the rest as make targets.
+     - major
+     - the CI time, reported with the second channel.
+   * - G5
+     - Codes are integers, so a crosstalk limit judged on codes only tells whether a code changed.
+     - Later work: crosstalk as channel a's decision residue at each strobe, from the model.
+     - minor
+     - the model's crosstalk figure, with the second channel.
+   * - G6
+     - The asynchronous reset cleared the comparator's enable in the same instant as the plates, so the comparator was still joined for the 1 to 2 ns of its parting while the plates swung.
+     - A reset clears compare at once, and the plates, preset and sample return only once the comparator's parted output is high. Until then the search holds its state.
+     - minor
+     - reset test (the plates have not moved 1 ns after a mid-conversion reset, no unknown output); logic bench (every plate return with compare low and parted high, ten resets mid-search); device_stress with a reset mid-conversion.

@@ -162,10 +162,10 @@ proc converter_deck::control {saves stop} {
     return [list ".control" \
         "set num_threads=1" \
         "save [join $saves { }]" \
-        "* KLU, at most 1 ns a step. The A devices keep the default truncation tolerance: with xtrtol=7" \
-        "* the code-119 and code-904 inputs coded 118 or 119 and 905 at ss_cold, with 0.2 to 1 ns steps." \
+        "* KLU, the default truncation tolerance and at most 0.2 ns a step. The code-904 input lies near a" \
+        "* transition at ss: xtrtol=7 or 1 ns steps coded it 905 at ss_cold or ss_hot." \
         "option klu" \
-        "tran 1n $stop" \
+        "tran 0.2n $stop" \
         ]
 }
 
