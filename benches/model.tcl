@@ -133,11 +133,12 @@ if {abs($energy - 2.9375) > 1e-3} {
 figure switching_energy_ideal_cu_vref2 %.4f $energy
 
 # Transitions at the search's thresholds, where the transition bench finds them on transistors, from
-# one sweep of 0.02 LSB steps over 3 LSB about each, so that VCM carries over from conversion to conversion
+# one sweep of 0.04 LSB steps over 16 LSB about each, so that VCM carries over from conversion to
+# conversion and an array with a unit missing still brackets them
 set began [clock seconds]
 set thresholds {640 384 896 128 768 256 1022 2}
 set lsb [expr {2.4 / 1024}]
-set inputs [model::sweep_inputs [lmap code $thresholds {expr {($code - 512) * $lsb}}] [expr {1.5 * $lsb}] [expr {0.02 * $lsb}]]
+set inputs [model::sweep_inputs [lmap code $thresholds {expr {($code - 512) * $lsb}}] [expr {8.0 * $lsb}] [expr {0.04 * $lsb}]]
 set inputs_path [file join $folder model_sweep_inputs.txt]
 set codes_path [file join $folder model_sweep_codes.txt]
 model::write_inputs $inputs_path $inputs

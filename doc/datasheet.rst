@@ -12,14 +12,16 @@ Block diagram
 
    inp ──[bootstrap_switch]──┬─ top_p ─┐                        ┌──────────────┐
                              │         ├─[comparator]─ outp/n ─►│ sar_control  │─► code[9:0], valid
-   inn ──[bootstrap_switch]──┼─ top_n ─┘      ▲ clk_cmp         │              │◄─ clk, rst_n
-                             │                └─────────────────│              │
+   inn ──[bootstrap_switch]──┼─ top_n ─┘  ▲ clk_cmp, compare    │              │◄─ clk, rst_n
+                             │            │         parted ────►│              │
+                             │            └─────────────────────│              │
                    [dac_array 2 x 131 units]                    └──────┬───────┘
-                             │ bottom plates                           │ sample, preset,
+                             │ bottom plates                           │ sample, preset, cancel_first/extra,
                    [dac_switch x 18] ◄────────── ctl_p/ctl_n ──────────┘ ctl_p[17:0], ctl_n[17:0]
                     │      │      │
                   VREF    VCM    GND
                     ▲      ▲
+                    │      ├──[2 x 56-unit kick cancellation, GND to VCM]
      vref pin ──────┤      └──[vcm_buffer + 509 pF]◄─ vcm_tap ─[vcm_ladder]◄─ trim[4:0]
                     └──────────────────────────────────────────────┘
 
