@@ -3,7 +3,7 @@ lilsar_vcm_trim datasheet
 
 lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY130 (sky130A) for motor-current and position channels. It converts a differential input of ±VREF (±1.2 V, 1 LSB = 2.344 mV) in 16 cycles of a 32 MHz clock and puts out the raw offset-binary code with a valid strobe. The conversion uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, so that the first comparison is made against a quarter of VREF and the switching energy stays low. VCM is made on chip from VREF by a res_high_po ladder with a 5-bit trim on pins and a Miller buffer with 509 pF of MIM decoupling, and it is trimmed once in production.
 
-Every figure below names its run, its corner and its view. Unless noted, the run is the CI run of 2026-12-25 at commit 5dde937, in which .ci/run ran `signoff run` on signoff/adc.toml and signoff/dac_array.toml in a clean clone (1124 s on 8 cores). "Extracted" means that the DAC unit array is its drawn layout, extracted for capacitance by signoff, with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads). "Schematic" means that the bench holds no drawn block. "Model" is the real-number SystemVerilog model, whose parameters come from block simulations at the same corner in the same run.
+Every figure below names its run, its corner and its view. Unless noted, the run is the CI run of 2026-12-25 at commit e4102b7, in which .ci/run ran `signoff run` on signoff/adc.toml and signoff/dac_array.toml in a clean clone (2218 s on 8 cores). "Extracted" means that the DAC unit array is its drawn layout, extracted for capacitance by signoff, with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads). "Schematic" means that the bench holds no drawn block. "Model" is the real-number SystemVerilog model, whose parameters come from block simulations at the same corner in the same run.
 
 Block diagram
 -------------
@@ -109,29 +109,29 @@ Electrical characteristics
      -
      -
    * - code error, six DC inputs
-     - centres of codes 119, 320, 514, 639, 896 and 904, no mismatch
-     - 1 LSB at each corner
+     - centres of codes 119, 320, 514, 639, 896 and 904, no mismatch, trim code 15 from the trim search
+     - 0 LSB at each corner
      - 2 LSB
      - converter
      - tt, ss_hot, ss_cold, ff_cold
      - extracted
    * - offset of the line through the six codes
      - no mismatch
-     - 0.16 LSB (tt, ff_cold), -0.06 LSB (ss_hot), 0.26 LSB (ss_cold)
+     - 0 LSB at each corner
      -
      - converter
      - all four
      - extracted
    * - offset spread
      - five mismatch seeds
-     - sigma 1.18 LSB
+     - sigma 0.71 LSB
      - reported
      - converter
      - tt
      - extracted
    * - gain error at full scale
-     - 512 LSB from mid-scale, from the same line
-     - 0.08 LSB (tt, ff_cold), 0.54 LSB (ss_hot), 0.70 LSB (ss_cold)
+     - 512 LSB from mid-scale, from the same line; from the transition bench's line through eight transitions (make transitions, design notes)
+     - 0 LSB at each corner; 0.16 to 0.17 LSB (tt), 0.37 LSB (ss_hot), 0.42 to 0.49 LSB (ss_cold) from the transitions
      -
      - converter
      - all four
@@ -145,7 +145,7 @@ Electrical characteristics
      - extracted
    * - ENOB near Nyquist
      - -0.5 dBFS, 2039 cycles in 4096 samples, kT/C, comparator noise estimated from .noise, unit mismatch, VCM trimmed at 27 C
-     - 9.82 bit (ss_hot), 9.79 bit (tt); 9.79 to 9.82 bit on five seeds at ss_hot
+     - 9.83 bit (ss_hot), 9.83 bit (tt); 9.78 to 9.83 bit on five seeds at ss_hot
      - 9.3 bit at ss_hot
      - model
      - ss_hot, tt
@@ -159,7 +159,7 @@ Electrical characteristics
      - model
    * - model against transistors
      - six DC codes, model noise off
-     - 1 LSB at each corner (codes 118, 320, 514, 640, 897, 905)
+     - 0 LSB at each corner; difference of the gains 0 LSB (project row, 0.25 LSB)
      - 1 LSB
      - converter
      - all four
@@ -180,28 +180,28 @@ Electrical characteristics
      - extracted
    * - top-plate capacitance besides the units
      - array side of the comparator's switches / comparator joined after sampling
-     - 3.34 fF / 186 fF (tt), 202 fF (ss_hot) a side
+     - 3.34 fF / 186 fF (tt), 203 fF (ss_hot) a side
      - 6 fF array side (budget)
      - model (array_charge, comparator)
      - tt, ss_hot
      - extracted / schematic
    * - average switching energy
      - 1024 code centres, C the unit, VCM charge counted at VCM
-     - 2.94 C VREF^2 on the ideal array; 3.99 (tt) and 3.93 (ss_hot) with the measured capacitances
+     - 2.94 C VREF^2 on the ideal array; 6.22 (tt) and 5.85 (ss_hot) with the measured capacitances and the buses' coupling
      -
      - model
      - tt, ss_hot
      - model
    * - analog power while converting
      - supply and VREF, six conversions
-     - 0.413 mW (tt), 0.381 mW (ss_hot), 0.273 mW (ss_cold), 0.477 mW (ff_cold)
+     - 0.412 mW (tt), 0.380 mW (ss_hot), 0.273 mW (ss_cold), 0.476 mW (ff_cold)
      - 1.2 mW at tt (design sum 0.6 mW)
      - converter
      - all four
      - extracted
    * - DAC settling after the first transition
      - to 0.5 LSB, VCM buffer loaded
-     - 1.91 ns
+     - 1.45 ns
      - 12 ns at ss_hot
      - dac_settling
      - ss_hot
@@ -220,9 +220,16 @@ Electrical characteristics
      - comparator
      - all four
      - schematic
+   * - comparator input switches
+     - join after the sampling switches open, hold to join gap, join time constant, error left by the join
+     - at least 1.04 ns, 0.68 ns, at most 0.467 ns, at most 182 uV (worst of four corners)
+     - 0.5 ns, 0.1 ns, 1 ns, 586 uV (project)
+     - comparator
+     - all four
+     - schematic
    * - comparator offset spread
      - five mismatch seeds, mean over common modes of 0.30 to 0.75 V
-     - sigma 1.33 mV
+     - sigma 0.94 mV
      - reported
      - comparator_offset
      - tt
@@ -257,35 +264,42 @@ Electrical characteristics
      - schematic
    * - VCM buffer phase margin
      - into the DAC and the decoupling capacitor
-     - 67.0 to 69.0 deg
+     - 63.0 to 65.1 deg with 509 pF and both cancellation capacitors
      - 50 deg
      - vcm_buffer_loop
      - all four
      - schematic
    * - VCM start-up
      - supply ramp to VCM within 0.6 mV
-     - 1.57 to 6.00 us
+     - 1.99 to 8.28 us
      - 20 us
      - vcm_startup
      - all four
      - schematic
    * - VDDA overshoot
      - die side of the bond wire, six conversions
-     - 2.76 to 4.00 mV
+     - 2.99 to 4.59 mV
      - 20 mV (project)
      - converter
      - all four
      - extracted
+   * - VCM at the comparator's strobes
+     - against its idle value, every strobe of the six conversions, worst
+     - 1.048 mV (tt), 0.990 mV (ss_hot), 0.917 mV (ss_cold), 1.113 mV (ff_cold)
+     - 1.2 mV (project)
+     - converter
+     - all four
+     - extracted
    * - device stress over the local rails
-     - full-scale input steps
-     - 124 to 250 mV, set by the comparator's input switches (not met, listed in signoff/pending)
+     - full-scale input steps, conversions ending at plates of 0.75 to 0.78 V, a reset mid-conversion
+     - 61.4 mV (tt), 71.3 mV (ss_hot), 75.8 mV (ss_cold), 70.2 mV (ff_cold)
      - 100 mV (project)
      - device_stress
      - all four
      - extracted
    * - conversion control
      - sky130_fd_sc_hd, routed by the stock OpenROAD flow, 5% derate
-     - 546 cells, 5199 um2 of cells on a 107.7 x 107.7 um die; setup slack 0.227 ns (ss, -40 C, 1.60 V), hold slack 0.147 ns (ff, -40 C, 1.95 V); no router or antenna violation
+     - 580 cells, 5560 um2 of cells on a 12435 um2 die; setup slack 0.213 ns (ss, -40 C, 1.60 V), hold slack 0.145 ns (ff, -40 C, 1.95 V); no router or antenna violation
      - no violation, no negative slack
      - flow
      - slow and fast library corners

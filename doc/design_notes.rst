@@ -120,14 +120,15 @@ total                                                              0.654 to 0.67
 
 The VCM switch's gate passes 0.6 V 74 ps after the VREF switch's gate has passed 1.2 V, so the two do not conduct together. Without cancellation VCM rose by 1.63 mV within 1 ns, which is the charge on 400 pF. The kit's MIM model is a plain capacitor and no resistance is drawn on vcm, so the schematic has no series resistance in the decoupling path and no spike over the charge step. The 2.71 mV peak of the code-639 conversion is two kicks stacked, the first transition's and the extra decision's 63 ns later. By the next strobe, 15.5 ns after the first transition, the buffer had returned 0.04 to 0.07 pC.
 
-Each cancellation is 56 units, which draw 0.667 pC at tt, and VCM then moves by less than 0.05 mV over each cancelled transition. The cancellation's bottom plate settles about 0.25 ns before the array's, which gives a dip of 0.34 mV that lasts under 1 ns. With 509 pF of decoupling the converter gave these figures (array extracted, the rest schematic):
+Each cancellation is 56 units, which draw 0.667 pC at tt, and VCM then moves by less than 0.05 mV over each cancelled transition. The cancellation's bottom plate settles about 0.25 ns before the array's, which gives a dip of 0.34 mV that lasts under 1 ns. With 509 pF of decoupling the converter gave these figures (array extracted, the rest schematic; CI run at commit e4102b7, 0.2 ns steps):
 
 ======================  =====  ======  =======  =======
 figure                  tt     ss_hot  ss_cold  ff_cold
 ======================  =====  ======  =======  =======
-vcm_strobe_error_mv     1.048  0.989   0.914    1.123
-vcm_kick_mv             0.592  0.721   1.041    0.461
-code_error_lsb          1      1       1        1
+vcm_strobe_error_mv     1.048  0.990   0.917    1.113
+vcm_kick_mv             0.851  0.741   0.818    0.991
+model_vcm_kick_mv       0.712  0.619   0.607    0.838
+code_error_lsb          0      0       0        0
 ======================  =====  ======  =======  =======
 
 - The first cancellation of 43 units was sized from 0.57 pC and the extracted unit of 22 fF. It drew 0.513 pC, because the schematic unit is 19.85 fF and the plate switches add 0.065 pC. It left +0.38 mV at each first transition and extra decision, and VCM at the strobes reached 1.37 mV at tt.
@@ -138,7 +139,7 @@ code_error_lsb          1      1       1        1
 Gain at the search's thresholds
 -------------------------------
 
-The transition bench finds the transitions at the search's thresholds by bisection, 12 decks of eight conversions, on the extracted array with the rest schematic, at the trim search's code (15 at every corner). Its copies make one part ideal in every deck and leave the cells as they are. The model bench finds the same transitions in the model, from a sweep of 0.02 LSB steps. Errors are in LSB, the transition less its ideal place, so a negative error above mid-scale and a positive one below it are a gain above 1. The decks ran with three settings: A, 1 ns steps with the A devices' truncation tolerance at 7 (xtrtol=7, the converter deck up to commit 9b44173, runs at commit 0bda14c unless named); B, 0.5 ns with xtrtol=7 (commit c90f070); C, 1 ns with the default tolerance (commit 6530a6a, the converter deck now).
+The transition bench finds the transitions at the search's thresholds by bisection, 12 decks of eight conversions, on the extracted array with the rest schematic, at the trim search's code (15 at every corner). Its copies make one part ideal in every deck and leave the cells as they are. The model bench finds the same transitions in the model, from a sweep of 0.02 LSB steps. Errors are in LSB, the transition less its ideal place, so a negative error above mid-scale and a positive one below it are a gain above 1. The decks ran with three settings: A, 1 ns steps with the A devices' truncation tolerance at 7 (xtrtol=7, the converter deck up to commit 9b44173, runs at commit 0bda14c unless named); B, 0.5 ns with xtrtol=7 (commit c90f070). The converter deck now steps at most 0.2 ns with the default tolerance (commit 6bcc942), and the transition bench has not been run with it.
 
 ===========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
 case                         640     384     896     128     768     256     1022    2       offset  gain    fit
@@ -175,6 +176,7 @@ Real-number model
 - model_gain_agreement missed at ss_cold (0.353 LSB against 0.25), with the transistors coding 905 for the code-904 input and the model 904. Three attempts. First, the join term's removal above, which brought ff_cold from 1.16 LSB to 0. Second, the hold charge as a table through the block deck's seven levels instead of a line: its pedestal changes by 1.8 mV from 0 to 0.2 V and by 0.2 to 0.8 mV a step above, so the line overstates it near mid-scale and understates it at the ends. The model's gain at the thresholds stayed within 0.02 LSB (0.416 at tt, 0.320 at ss_cold), but its fit error rose to 0.24, 0.36 and 0.38 LSB at tt, ss_cold and ff_cold against 0.16 to 0.24 LSB on transistors, and its ENOB fell by up to 0.13 bit, so the line stands (model bench runs on a work tree of commit 9b44173, not committed). Third, the converter's deck run by hand under the sign-off command's start-up file. At ss_cold, with xtrtol=7 it coded 119 and 905 with 1 ns steps, 118 and 905 with 0.5 ns and 118 and 904 with 0.2 ns; with the default tolerance it coded 119 and 904 with 1 ns (542 s) and with 0.2 ns (756 s). With the default tolerance and 1 ns the bench coded all six inputs at tt, ss_cold and ff_cold but 905 at ss_hot (commit 6530a6a), and 0.2 ns coded 904 there (605 s). The code-904 input lies within the simulator's error of a transition at ss, so the converter deck now steps at most 0.2 ns with the default tolerance.
 - Runs of the deck by hand without the sign-off command's start-up file (no HSPICE compatibility mode) coded all six inputs at ss_cold under every step and tolerance tried, and were set aside.
 - The model bench stopped at its parameter extraction, because the cancellation deck instantiates dac_switch and the bench's cell list in signoff/adc.toml left it out (the converter bench, which has it, ran). dac_switch is now among the model bench's cells.
+- The model bench's first sweep across the transitions covered 3 LSB about each threshold. With the planted array fault (an MSB2 unit missing) the code-128 transition lay outside it, the bench stopped without its ENOB, and the fault was not seen to fail model_enob. The sweep covers 16 LSB in 0.04 LSB steps (3208 conversions, 24 s), and the fault reads 7.79 bit at ss_hot.
 - In Tcl regular expressions \b is a backspace, so the converter bench's scan for ngspice error lines never matched. It uses \y.
 
 Conversion control flow
@@ -186,6 +188,7 @@ Conversion control flow
 - The flow's port buffering chose a delay cell (clkdlybuf4s15_1, 0.47 ns) for every port until BUFFER_PORTS_ARGS named buf_2, and synthesis read the SDC's period as picoseconds until ABC_CLOCK_PERIOD_IN_PS was set.
 - Timing after extract_parasitics alone left 558 drivers without parasitics. The script writes and reads the SPEF, and fails if a loaded driver has none.
 - Icarus gives wrong and sticky answers for $isunknown on a concatenation. The reset test checks each output on its own.
+- In the CI run at commit 6bcc942 the flow had not finished in its 10 minutes, since the nine converter runs (695 to 924 s each with 0.2 ns steps) and the other benches held all eight cores. It has 30 minutes.
 
 Open cases
 ----------

@@ -21,43 +21,31 @@ lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 at commit 5dde937 (.ci/run in a clean clone with an empty HOME, 1124 s on 8 cores). signoff/adc.toml ended in SIGNOFF OPEN with 24 of 25 spec items and all four planted faults passed, and the one open row, device_stress, is listed in signoff/pending. signoff/dac_array.toml ended in SIGNOFF PASS. The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it. Every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The model is the real-number SystemVerilog model, with its parameters from block simulations at the same corner. doc/datasheet.rst states every figure with its run, corner and view.
+The figures below come from the CI run of 2026-12-25 at commit e4102b7 (.ci/run in a clean clone with an empty HOME, 2218 s on 8 cores). signoff/adc.toml ended in SIGNOFF OPEN with 27 of 33 spec items and all four planted faults passed; the six open rows belong to the two-channel macro, which is not built yet, and are listed in signoff/pending with the undrawn comparator. signoff/dac_array.toml ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off. The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it; every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The model is the real-number SystemVerilog model, with its parameters from block simulations at the same corner. doc/datasheet.rst states every figure with its run, corner and view.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| converter code error, six DC inputs | 2 LSB | 1 | 1 | 1 | 1 | converter |
-| converter code error off its straight line, five seeds (project row) | 2 LSB | 0 to 0.61 | | | | converter |
-| converter offset, sigma of five seeds (stretch) | reported | 1.18 LSB | | | | converter |
-| model against the transistors, six DC codes | 1 LSB | 1 | 1 | 1 | 1 | converter (model) |
-| model ENOB near Nyquist, -0.5 dBFS | 9.3 bit at ss_hot | 9.79 | 9.82 | | | model |
-| model ENOB, five seeds (project row) | 9.3 bit | | 9.79 to 9.82 | | | model |
-| model worst INL sigma at 1% unit mismatch (stretch) | 0.45 LSB | 0.316 | | | | model |
-| analog power while converting | 1.2 mW at tt (design sum 0.6) | 0.413 mW | 0.381 mW | 0.273 mW | 0.477 mW | converter |
-| VDDA overshoot (project row) | 20 mV | 3.46 mV | 2.99 mV | 2.76 mV | 4.00 mV | converter |
-| DAC settling to 0.5 LSB after the first transition, extracted array | 12 ns at ss_hot | | 1.91 ns | | | dac_settling |
+| converter code error, six DC inputs | 2 LSB | 0 | 0 | 0 | 0 | converter |
+| converter code error off its straight line, five seeds (project row) | 2 LSB | 0.611 | | | | converter |
+| model against the transistors, six DC codes (model_error_lsb) | 1 LSB | 0 | 0 | 0 | 0 | converter (model) |
+| gain of model and transistors, difference (project row) | 0.25 LSB | 0 | 0 | 0 | 0 | converter (model) |
+| VCM at the comparator's strobes against idle (project row) | 1.2 mV | 1.048 mV | 0.990 mV | 0.917 mV | 1.113 mV | converter |
+| model ENOB near Nyquist, -0.5 dBFS | 9.3 bit at ss_hot | 9.83 | 9.83; 9.78 to 9.83 on five seeds | | | model |
+| analog power while converting | 1.2 mW at tt | 0.412 mW | 0.380 mW | 0.273 mW | 0.476 mW | converter |
+| device stress over the local supply (project row) | 100 mV | 61.4 mV | 71.3 mV | 75.8 mV | 70.2 mV | device_stress |
+| DAC settling to 0.5 LSB, first transition | 12 ns at ss_hot | | 1.45 ns | | | dac_settling |
 | comparator decision on 1 mV | 5 ns at ss_cold | | | 0.958 ns | | comparator |
-| comparator input noise from .noise, latch left out (project row) | 0.47 mV | 0.177 mV | 0.184 mV | 0.162 mV | 0.161 mV | comparator |
-| comparator join after the sampling switches open (project row) | at least 0.5 ns | 2.20 ns | 3.70 ns | 2.88 ns | 1.37 ns | comparator |
-| comparator hold to join gap (project row) | at least 0.1 ns | 0.68 ns | 1.10 ns | 0.84 ns | 0.40 ns | comparator |
-| comparator join time constant (project row) | 1 ns | 0.37 ns | 0.60 ns | 0.32 ns | 0.26 ns | comparator |
-| error left by the join (project row) | 586 uV | 332 uV | 312 uV | 391 uV | 345 uV | comparator |
-| comparator offset change over common mode, worst of five seeds (project row) | 0.6 mV | 0.125 mV | 0.063 mV | 0.063 mV | | comparator_offset |
-| comparator offset, sigma of five seeds (stretch) | reported | 1.33 mV | | | | comparator_offset |
 | VCM after trim, worst of 40 seeds | 0.1 % | 0.083 % | | | | vcm_trim |
-| VCM trimmed at 27 C, read at -40 and 125 C, worst of 40 seeds (stretch) | 0.1 % | 0.090 % and 0.096 % | | | | vcm_trim |
-| VCM before trim (mid code), sigma of 40 seeds | reported | 1.65 mV | | | | vcm_trim |
-| VCM buffer phase margin | 50 deg | 69.0 | 67.0 | 68.7 | 69.0 | vcm_buffer_loop |
-| VCM start-up from a supply ramp | 20 us | 2.23 us | 3.23 us | 6.00 us | 1.57 us | vcm_startup |
-| device stress over the local supply (project row, not met) | 100 mV | 124 mV | 165 mV | 250 mV | 188 mV | device_stress |
-| conversion control, failed checks around the model | 0 | 0 of 3570 conversions | | | | logic (Icarus) |
-| reset test, edges with an unknown output | 0 | 0 of 153 | | | | logic (Icarus) |
-| routed conversion control: violations, setup and hold slack | 0, at least 0 ns | 0, 0.227 ns (slow), 0.147 ns (fast) | | | | flow |
+| VCM buffer phase margin, 509 pF and both cancellations | 50 deg | 65.1 | 63.0 | 64.8 | 65.0 | vcm_buffer_loop |
+| VCM start-up from a supply ramp | 20 us | 3.46 us | 4.38 us | 8.28 us | 1.99 us | vcm_startup |
+| conversion control: failed checks, reset unknowns | 0, 0 | 0 of 3580 conversions, 0 of 154 edges | | | | logic (Icarus) |
+| routed conversion control: violations, setup and hold slack | 0, at least 0 ns | 0, 0.213 ns, 0.145 ns | | | | flow |
 
-The device-stress row fails on the comparator's own bootstrapped input switches, which the bench judges since this run. The join gate dips below ground at turn-on, the cascode lags at turn-off, and the plates return to the sampling state while the comparator is still joined. Four changes to the switch were simulated, and each either left the stress over 100 mV or broke the join-error row (doc/design_notes.rst, comparator). The drawn array passes DRC (KLayout and Magic) and LVS. Its array-side parasitic is 3.34 fF a side, and its unit is 22.03 fF at tt as the model's extraction measures it. The converter coded 119, 320, 514, 640, 896 and 904 at tt and ff_cold, 118, 320, 514, 640, 896 and 904 at ss_hot, and 119, 320, 514, 639, 897 and 905 at ss_cold, in 239 to 257 s of ngspice a corner on the extraction, and the model coded 118, 320, 514, 640, 897 and 905 at every corner. The gain error of the converter's straight line is 0.08 to 0.70 LSB at full scale, and VCM at the start of a conversion sits 0.81 to 0.86 mV off its idle value. The average switching energy of the sequence is 2.94 Cu VREF^2 on an ideal array and 3.93 to 3.99 Cu VREF^2 with the measured capacitances (model). The model bench took 61 to 67 s a run and the flow 171 s on 2 cores. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and every row held there (doc/crossings.rst).
+The converter codes all six inputs exactly at the trim search's code (15 at every corner), and so does the model. Its deck steps at most 0.2 ns with the default truncation tolerance, 695 to 924 s of ngspice a run in CI: with looser settings the code-904 input coded 905 at ss_cold or ss_hot, since it lies near a transition there. At the search's thresholds the transistors' gain error is 0.16 to 0.17 LSB at tt and 0.37 to 0.49 LSB at ss, and the model's differs from it by 0.12 to 0.25 LSB (doc/design_notes.rst, gain at the search's thresholds). The comparator's join and noise rows, the VDDA overshoot and the stretch rows are in the datasheet. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and every row held there (doc/crossings.rst).
 
 ## Use
 
-The project needs these tools on the machine: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS for the macro to be signed off), ngspice 45 with XSPICE and its Icarus shim for d_cosim, Icarus Verilog, Magic and Netgen, Tcl, Python 3 with pytest, and the SKY130 kit under $PDK_ROOT.
+The project needs these tools on the machine: `signoff` (the sign-off command, whose last line must read SIGNOFF PASS for the macro to be signed off), ngspice 45 with XSPICE and its Icarus shim for d_cosim, Icarus Verilog, Magic and Netgen, Tcl, Python 3 with pytest and matplotlib, and the SKY130 kit under $PDK_ROOT.
 
 Build the conversion control for co-simulation and check the generated netlists, then run the converter at the typical corner:
 
@@ -74,7 +62,7 @@ The real-number model (model/) runs in Icarus around the unchanged conversion co
 
     signoff sim signoff/adc.toml model --corner ss_hot
 
-`make transitions` finds the converter's transitions at the search's thresholds (±128, ±256 and ±384 LSB, and next to each end) by bisection on the extracted array, and prints the gain error of the line through them, at tt or at the corner named by TRANSITION_CORNER (ss_cold, ss_hot or ff_cold). It runs 12 decks of eight conversions, three at a time, in 35 to 60 minutes, outside CI. The model bench finds the same transitions in the model, from a sweep in 0.02 LSB steps. For attribution, `signoff sim transitions/transitions.toml transitions --corner tt -D options="--ideal vcm"` writes every deck with one part made ideal and leaves the cells as they are: comparator (a behavioural comparator that decides on the top plates, with no input switch and no input capacitance), preset (the middle nodes grounded through ideal switches while preset is high) or vcm (an ideal source at the trimmed VCM in place of the buffer's output).
+`make transitions` finds the converter's transitions at the search's thresholds (±128, ±256 and ±384 LSB, and next to each end) by bisection on the extracted array, and prints the gain error of the line through them, at tt or at the corner named by TRANSITION_CORNER (ss_cold, ss_hot or ff_cold). It runs 12 decks of eight conversions, three at a time, outside CI; with 1 ns or 0.5 ns steps it took 23 to 29 minutes a corner, and the 0.2 ns steps of the converter deck now take longer (not yet timed). The model bench finds the same transitions in the model, from a sweep in 0.02 LSB steps. For attribution, `signoff sim transitions/transitions.toml transitions --corner tt -D options="--ideal vcm"` writes every deck with one part made ideal and leaves the cells as they are: comparator (a behavioural comparator that decides on the top plates, with no input switch and no input capacitance), preset (the middle nodes grounded through ideal switches while preset is high) or vcm (an ideal source at the trimmed VCM in place of the buffer's output).
 
 `make flow` hardens sar_control through the stock OpenROAD flow for sky130hd and prints its violations and its setup and hold slack at the slow and fast library corners. `make logic-bench` runs the reset test and the self-checking bench around the model.
 
