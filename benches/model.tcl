@@ -136,7 +136,7 @@ figure switching_energy_ideal_cu_vref2 %.4f $energy
 # one sweep of 0.04 LSB steps over 16 LSB about each, so that VCM carries over from conversion to
 # conversion and an array with a unit missing still brackets them
 set began [clock seconds]
-set thresholds {640 384 896 128 768 256 1022 2}
+set thresholds $measure::search_thresholds
 set lsb [expr {2.4 / 1024}]
 set inputs [model::sweep_inputs [lmap code $thresholds {expr {($code - 512) * $lsb}}] [expr {8.0 * $lsb}] [expr {0.04 * $lsb}]]
 set inputs_path [file join $folder model_sweep_inputs.txt]

@@ -24,9 +24,7 @@ set vref [need SIGNOFF_VREF]
 set vddd [need SIGNOFF_VDDD]
 set corner [need SIGNOFF_CORNER]
 
-# Codes at whose lower edge a transition lies, (code - 512) LSB from mid-scale. The first three pairs
-# are the thresholds of the quarter, upper and extra decisions, the last two lie next to the ends.
-set transitions {640 384 896 128 768 256 1022 2}
+set transitions $measure::search_thresholds
 
 # Each round runs one deck for each way at once, and each deck converts one input a transition.
 # Three ways and four rounds take a 3 LSB bracket to 0.023 LSB.

@@ -1,5 +1,8 @@
 namespace eval measure {
     variable full_scale_codes 1024
+    # Codes at whose lower edge the search's thresholds lie, (code - 512) LSB from mid-scale: the quarter,
+    # upper and extra decisions, and next to each end. The transition bench and the model bench share them.
+    variable search_thresholds {640 384 896 128 768 256 1022 2}
 }
 
 # values of "name = number" lines in an ngspice log; every wanted name must be there and numeric
