@@ -139,7 +139,7 @@ code_error_lsb          0      0       0        0
 Gain at the search's thresholds
 -------------------------------
 
-The transition bench finds the transitions at the search's thresholds by bisection, 12 decks of eight conversions, on the extracted array with the rest schematic, at the trim search's code (15 at every corner). Its copies make one part ideal in every deck and leave the cells as they are. The model bench finds the same transitions in the model, from a sweep of 0.02 LSB steps. Errors are in LSB, the transition less its ideal place, so a negative error above mid-scale and a positive one below it are a gain above 1. The decks ran with three settings: A, 1 ns steps with the A devices' truncation tolerance at 7 (xtrtol=7, the converter deck up to commit 9b44173, runs at commit 0bda14c unless named); B, 0.5 ns with xtrtol=7 (commit c90f070). The converter deck now steps at most 0.2 ns with the default tolerance (commit 6bcc942), and the transition bench has not been run with it.
+The transition bench finds the transitions at the search's thresholds by bisection, 12 decks of eight conversions, on the extracted array with the rest schematic, at the trim search's code (15 at every corner). Its copies make one part ideal in every deck and leave the cells as they are. The model bench finds the same transitions in the model, from a sweep: 0.02 LSB steps over 3 LSB for the model rows below (commit c90f070), 0.04 LSB steps over 16 LSB since commit e4102b7 (0.404 LSB of gain at tt in the CI run at that commit). Errors are in LSB, the transition less its ideal place, so a negative error above mid-scale and a positive one below it are a gain above 1. The decks ran with three settings: A, 1 ns steps with the A devices' truncation tolerance at 7 (xtrtol=7, the converter deck up to commit 9b44173, runs at commit 0bda14c unless named); B, 0.5 ns with xtrtol=7 (commit c90f070). The converter deck now steps at most 0.2 ns with the default tolerance (commit 6bcc942), and the transition bench has not been run with it.
 
 ===========================  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
 case                         640     384     896     128     768     256     1022    2       offset  gain    fit
@@ -195,7 +195,7 @@ Open cases
 
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
-- The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it is 3.9 Cu VREF^2, since the joined comparator input adds 8 to 9 units to each top plate.
+- The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it was 3.9 Cu VREF^2, since the joined comparator input adds 8 to 9 units to each top plate. Since the model counts the bottom-plate buses' coupling in the charge of every move it reads 6.22 (tt) and 5.85 Cu VREF^2 (ss_hot) in the CI run at commit e4102b7; the rise has not been taken apart term by term.
 - The model's VCM kick during the code-639 conversion peaks at 0.71 mV against 0.85 mV in the transistors at tt, and 0.61 against 0.79 mV at ss_cold, with both cancellations in place (converter at commit 1b12b39). It counts the charge through the plates, the bottom-plate buses' coupling and the cancellation capacitors, but not the drain junctions and gate charge of the plate switches (0.06 pC a 64-unit move, VCM kick above).
 - The model's gain at the search's thresholds differs from the transistors' by 0.12 to 0.25 LSB (gain at the search's thresholds, above), high at tt and ss_hot and low at ss_cold. The six codes of the converter do not show it, and model_gain_agreement on them holds only while no input lies within that difference of a transition.
 - The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
