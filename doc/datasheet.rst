@@ -291,7 +291,7 @@ Electrical characteristics
      - all four
      - extracted
    * - device stress over the local rails
-     - full-scale input steps, conversions ending at plates of 0.75 to 0.78 V, a reset mid-conversion
+     - the device_stress bench's scripted edges only: full-scale input steps, conversions ending at plates of 0.75 to 0.78 V, a reset mid-conversion. The hold edges of the control's own sequence (the first conversion after a reset, with an input at a rail) stress xpass more and are not covered by these figures
      - 61.4 mV (tt), 71.3 mV (ss_hot), 75.8 mV (ss_cold), 70.2 mV (ff_cold)
      - 100 mV (project)
      - device_stress

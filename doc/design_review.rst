@@ -227,3 +227,23 @@ The plan for the two-channel macro, the start input and the drawn comparator was
      - A reset clears compare at once, and the plates, preset and sample return only once the comparator's parted output is high. Until then the search holds its state.
      - minor
      - reset test (the plates have not moved 1 ns after a mid-conversion reset, no unknown output); logic bench (every plate return with compare low and parted high, ten resets mid-search); device_stress with a reset mid-conversion.
+
+Review of the comparator-timing landing
+---------------------------------------
+
+This finding came from a run outside the committed benches: the device-stress measurement on the control's own sequence through the macro's edge buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 9 33
+
+   * - id
+     - finding
+     - fix
+     - severity
+     - covered by
+   * - T1
+     - The device-stress row read as the worst over full-scale inputs and resets, but covers only the bench's scripted edges. The control's own hold edges stress xpass more.
+     - The row says so.
+     - minor
+     - datasheet.

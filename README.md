@@ -32,7 +32,7 @@ The figures below come from the CI run of 2026-12-25 at commit e4102b7 (.ci/run 
 | VCM at the comparator's strobes against idle (project row) | 1.2 mV | 1.048 mV | 0.990 mV | 0.917 mV | 1.113 mV | converter |
 | model ENOB near Nyquist, -0.5 dBFS | 9.3 bit at ss_hot | 9.83 | 9.83; 9.78 to 9.83 on five seeds | | | model |
 | analog power while converting | 1.2 mW at tt | 0.412 mW | 0.380 mW | 0.273 mW | 0.476 mW | converter |
-| device stress over the local supply (project row) | 100 mV | 61.4 mV | 71.3 mV | 75.8 mV | 70.2 mV | device_stress |
+| device stress over the local supply, the bench's scripted edges (project row) | 100 mV | 61.4 mV | 71.3 mV | 75.8 mV | 70.2 mV | device_stress |
 | DAC settling to 0.5 LSB, first transition | 12 ns at ss_hot | | 1.45 ns | | | dac_settling |
 | comparator decision on 1 mV | 5 ns at ss_cold | | | 0.958 ns | | comparator |
 | VCM after trim, worst of 40 seeds | 0.1 % | 0.083 % | | | | vcm_trim |
