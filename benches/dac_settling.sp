@@ -20,16 +20,19 @@ cboard_ref vref_board 0 1u
 rbond_ref vref_board vref_bond 0.3
 lbond_ref vref_bond vref 1.5n
 
-* differential input of +0.3 v about 0.6 v
-vinp_source inp_source 0 0.75
+* differential input about 0.6 v, set for each case by the control section
+.param input=0.3
+.param high_p={input > 0 ? 1 : 0}
+vinp_source inp_source 0 {0.6 + input / 2}
 rinp inp_source inp 100
-vinn_source inn_source 0 0.45
+vinn_source inn_source 0 {0.6 - input / 2}
 rinn inn_source inn 100
 
-* logic edges: track from 5 ns, hold at 83 ns, strobe, first transition at 114.25 ns
+* logic edges: track from 5 ns, hold at 83 ns, sign strobe, first transition of the higher side at 114.25 ns
 vphase_d phase_d 0 pwl(0 0 5n 0 5.5n {vddd} 83n {vddd} 83.5n 0)
 vclk_d clk_d 0 pwl(0 0 98.6n 0 99.1n {vddd} 114.25n {vddd} 114.75n 0)
-vmove_d move_d 0 pwl(0 {vddd} 114.25n {vddd} 114.75n 0)
+vmove_p_d move_p_d 0 pwl(0 {vddd} 114.25n {vddd} 114.75n {vddd * (1 - high_p)})
+vmove_n_d move_n_d 0 pwl(0 {vddd} 114.25n {vddd} 114.75n {vddd * high_p})
 vcancel_d cancel_d 0 pwl(0 0 114.25n 0 114.75n {vddd})
 vhigh_d high_d 0 {vddd}
 vlow_d low_d 0 0
@@ -54,20 +57,28 @@ xdrv_compare phase_d 0 0 vddd vddd compare sky130_fd_sc_hd__inv_2
 xdrv_clk clk_d 0 0 vddd vddd clk_cmp sky130_fd_sc_hd__buf_2
 xdrv_high high_d 0 0 vddd vddd ctl_high sky130_fd_sc_hd__buf_2
 xdrv_low low_d 0 0 vddd vddd ctl_low sky130_fd_sc_hd__buf_2
-xdrv_ctl_p15 move_d 0 0 vddd vddd ctl_p15 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p13 move_d 0 0 vddd vddd ctl_p13 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p11 move_d 0 0 vddd vddd ctl_p11 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p9 move_d 0 0 vddd vddd ctl_p9 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p7 move_d 0 0 vddd vddd ctl_p7 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p5 move_d 0 0 vddd vddd ctl_p5 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p3 move_d 0 0 vddd vddd ctl_p3 sky130_fd_sc_hd__buf_2
-xdrv_ctl_p1 move_d 0 0 vddd vddd ctl_p1 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p15 move_p_d 0 0 vddd vddd ctl_p15 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p13 move_p_d 0 0 vddd vddd ctl_p13 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p11 move_p_d 0 0 vddd vddd ctl_p11 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p9 move_p_d 0 0 vddd vddd ctl_p9 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p7 move_p_d 0 0 vddd vddd ctl_p7 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p5 move_p_d 0 0 vddd vddd ctl_p5 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p3 move_p_d 0 0 vddd vddd ctl_p3 sky130_fd_sc_hd__buf_2
+xdrv_ctl_p1 move_p_d 0 0 vddd vddd ctl_p1 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n15 move_n_d 0 0 vddd vddd ctl_n15 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n13 move_n_d 0 0 vddd vddd ctl_n13 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n11 move_n_d 0 0 vddd vddd ctl_n11 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n9 move_n_d 0 0 vddd vddd ctl_n9 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n7 move_n_d 0 0 vddd vddd ctl_n7 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n5 move_n_d 0 0 vddd vddd ctl_n5 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n3 move_n_d 0 0 vddd vddd ctl_n3 sky130_fd_sc_hd__buf_2
+xdrv_ctl_n1 move_n_d 0 0 vddd vddd ctl_n1 sky130_fd_sc_hd__buf_2
 xdrv_cancel_first cancel_d 0 0 vddd vddd cancel_first sky130_fd_sc_hd__buf_2
 
 * sampling switches, dac and comparator
 xsample_p inp top_p sample vdda 0 bootstrap_switch
 xsample_n inn top_n sample vdda 0 bootstrap_switch
-xdac top_p top_n ctl_low ctl_high ctl_p15 ctl_low ctl_p13 ctl_low ctl_p11 ctl_low ctl_p9 ctl_low ctl_p7 ctl_low ctl_p5 ctl_low ctl_p3 ctl_low ctl_p1 ctl_low ctl_low ctl_high ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low ctl_high ctl_low preset vref vcm vdda 0 dac
+xdac top_p top_n ctl_low ctl_high ctl_p15 ctl_low ctl_p13 ctl_low ctl_p11 ctl_low ctl_p9 ctl_low ctl_p7 ctl_low ctl_p5 ctl_low ctl_p3 ctl_low ctl_p1 ctl_low ctl_low ctl_high ctl_n15 ctl_low ctl_n13 ctl_low ctl_n11 ctl_low ctl_n9 ctl_low ctl_n7 ctl_low ctl_n5 ctl_low ctl_n3 ctl_low ctl_n1 ctl_low preset vref vcm vdda 0 dac
 xcmp top_p top_n clk_cmp compare vcm vbias outp outn parted vdda 0 comparator
 cw_route_p top_p 0 2f
 cw_route_n top_n 0 2f
@@ -102,9 +113,15 @@ cw_route_cap cap_top 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(top_p) v(top_n) v(ctl_p15) v(vcm) v(vref) v(xdac.mid_p1) v(xdac.mid_p0) v(xdac.mid_n1) v(xdac.mid_n0) v(cap_top) i(vcap_source)
-tran 1n 1.65u
-wrdata dac_settling.txt v(top_p) v(top_n) v(ctl_p15) v(vcm) v(vref) v(xdac.mid_p1) v(xdac.mid_p0) v(xdac.mid_n1) v(xdac.mid_n0) v(cap_top) i(vcap_source)
+set inputs = ( 0.05 0.15 0.3 0.6 1.1 1.2 -0.05 -0.6 -1.1 -1.2 )
+echo $inputs > dac_settling_cases.txt
+foreach input $inputs
+  alterparam input = $input
+  reset
+  save v(inp_source) v(inn_source) v(top_p) v(top_n) v(ctl_p15) v(ctl_n15) v(vcm) v(vref) v(xdac.mid_p1) v(xdac.mid_p0) v(xdac.mid_n1) v(xdac.mid_n0) v(cap_top) i(vcap_source)
+  tran 1n 1.65u
+  wrdata dac_settling_{$input}.txt v(inp_source) v(inn_source) v(top_p) v(top_n) v(ctl_p15) v(ctl_n15) v(vcm) v(vref) v(xdac.mid_p1) v(xdac.mid_p0) v(xdac.mid_n1) v(xdac.mid_n0) v(cap_top) i(vcap_source)
+end
 .endc
 
 .end

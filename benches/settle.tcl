@@ -208,6 +208,24 @@ proc settle::difference {a b} {
     return $result
 }
 
+# the plate-7 control line of the side that moves, the only one of the two that switches
+proc settle::moving_control {table} {
+    set moving {}
+    foreach name {v(ctl_p15) v(ctl_n15)} {
+        if {![dict exists $table $name]} {
+            continue
+        }
+        set control [dict get $table $name]
+        if {abs([lindex $control end] - [lindex $control 0]) >= 0.5} {
+            lappend moving $name
+        }
+    }
+    if {[llength $moving] != 1} {
+        fail "expected one switching control line of v(ctl_p15) and v(ctl_n15), found [llength $moving]"
+    }
+    return [lindex $moving 0]
+}
+
 proc settle::figures {table vref} {
     variable settle_band_lsb
     variable settled_from
@@ -218,12 +236,9 @@ proc settle::figures {table vref} {
     set differential [difference [column $table v(top_p)] [column $table v(top_n)]]
 
     # control edge: the buf_2 output through half its swing
-    set control [column $table v(ctl_p15)]
+    set control [column $table [moving_control $table]]
     set high [lindex $control 0]
     set low [lindex $control end]
-    if {abs($high - $low) < 0.5} {
-        fail "the control line does not switch ($high to $low)"
-    }
     set direction [expr {$low < $high ? "fall" : "rise"}]
     set edge [crossing $time $control [expr {0.5 * ($high + $low)}] $direction]
 
@@ -267,6 +282,74 @@ proc settle::figures {table vref} {
         top_cap_ff [expr {$charge / $swing * 1e15}]]
 }
 
+# differential inputs of the cases, as the deck listed them before its runs
+proc settle::read_cases {path} {
+    if {![file exists $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set inputs [string trim [read $channel]]
+    close $channel
+    if {[llength $inputs] == 0} {
+        fail "$path lists no inputs"
+    }
+    foreach input $inputs {
+        if {![string is double -strict $input]} {
+            fail "$path: '$input' is not an input voltage"
+        }
+    }
+    return $inputs
+}
+
+# differential input at the source, before any edge
+proc settle::applied_input {table} {
+    return [expr {[lindex [column $table v(inp_source)] 0] - [lindex [column $table v(inn_source)] 0]}]
+}
+
+# figure name suffix of an input, in mV with its sign as p or n
+proc settle::tag {input} {
+    set millivolts [expr {round(abs($input) * 1e3)}]
+    return [expr {$input < 0 ? "n" : "p"}]${millivolts}mv
+}
+
+# the case figures with the largest value of key (or the smallest, with lowest)
+proc settle::worst {cases key {sense highest}} {
+    set worst {}
+    foreach case $cases {
+        set value [dict get $case $key]
+        if {$worst eq "" || ($sense eq "highest" && $value > $worst) || ($sense eq "lowest" && $value < $worst)} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        fail "no cases for $key"
+    }
+    return $worst
+}
+
+proc settle::report {directory vref} {
+    set inputs [read_cases [file join $directory dac_settling_cases.txt]]
+    set lines {}
+    set cases {}
+    foreach input $inputs {
+        set table [read_table [file join $directory dac_settling_$input.txt]]
+        set applied [applied_input $table]
+        if {abs($applied - $input) > 1e-3} {
+            fail "the table of input $input was run at [format %.4f $applied] V"
+        }
+        set case [figures $table $vref]
+        lappend cases $case
+        lappend lines [format "settle_ns_%s = %.4g" [tag $input] [dict get $case settle_ns]]
+        lappend lines [format "error_12ns_lsb_%s = %.4g" [tag $input] [dict get $case error_12ns_lsb]]
+    }
+    lappend lines [format "settle_ns = %.4g" [worst $cases settle_ns]]
+    lappend lines [format "error_12ns_lsb = %.4g" [worst $cases error_12ns_lsb]]
+    lappend lines [format "vcm_kick_mv = %.4g" [worst $cases vcm_kick_mv]]
+    lappend lines [format "mid_min_v = %.4g" [worst $cases mid_min_v lowest]]
+    lappend lines [format "top_cap_ff = %.4g" [dict get [lindex $cases 0] top_cap_ff]]
+    return [join $lines "\n"]
+}
+
 proc settle::main {} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_VREF} {
@@ -277,10 +360,7 @@ proc settle::main {} {
     if {![string is double -strict $env(SIGNOFF_VREF)]} {
         fail "SIGNOFF_VREF is '$env(SIGNOFF_VREF)'"
     }
-    set table [read_table [file join $env(SIGNOFF_DIR) dac_settling.txt]]
-    dict for {name value} [figures $table $env(SIGNOFF_VREF)] {
-        puts [format "%s = %.4g" $name $value]
-    }
+    puts [report $env(SIGNOFF_DIR) $env(SIGNOFF_VREF)]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -81,10 +81,11 @@ xtail6 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64
 xtail7 tail tail_bias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ tail unit, 40 ua in all
 
 * input pair
-* The pair sits in its own n-well on the tail, so that no body effect eats the
-* headroom at a 0.78 V common mode.
-xinp pre_n gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.67 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ 64 um2 for 1.9 mv of offset sigma, short l for a low vsg at ss_cold
-xinn pre_p gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=96 l=0.67 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ matched to xinp
+* The n-well sits on vdda. On the tail, the gate-to-well capacitance would slow
+* the tail's 0.5 V climb once a full-scale input is balanced, and the gates
+* would lag the plates.
+xinp pre_n gate_p tail vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.67 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ 64 um2 for 1.9 mv of offset sigma, short l for a low vsg at ss_cold
+xinn pre_p gate_n tail vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.67 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ matched to xinp
 
 * loads and sinks
 * The sinks take about 60% of the pair current off the loads, which raises
@@ -146,17 +147,25 @@ xclrn clear_b lat_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0
 xclrp clear_b lat_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xsetp
 
 * preamplifier equalizer
-* The outputs are shorted from 2 to 4 ns after a decision until as long after
-* the latch resets, so a large input leaves nothing behind for the next one.
+* The outputs are shorted from 2 to 6 ns after a decision until 5 to 10 ns
+* after the latch resets, so a large input leaves nothing behind for the next one.
 xdna done set_b done_mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
 xdnb done_mid clear_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
 xdnc done set_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
 xdnd done clear_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum nand
-xe1n done_b done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, 2 to 4 ns with xe2n
+xe1n done_b done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, delays both edges with xe2n
 xe1p done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
 xe2n equalize done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long
 xe2p equalize done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long
 xeq pre_p equalize pre_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 kohm against 35 kohm loads
+
+* output clamps
+* Unclamped, a large residue drives the higher output to 0.98 V, the input
+* device of a plate near 0 V goes into triode, and its channel kicks that plate
+* for about 100 ns. A clamp conducts once its output stands a threshold above
+* the other, and holds it near 0.42 V at ss_hot.
+xclampp vssa pre_n pre_p pre_p sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 ua at 0.42 v over a grounded gate at ss_hot, below the pair's tail, own n-well
+xclampn vssa pre_p pre_n pre_n sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xclampp
 
 * nand set-reset latch
 xnpa outp set_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a buf_2 input

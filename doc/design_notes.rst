@@ -83,6 +83,10 @@ Comparator
 - The join time constant read 0.211 ns on the known-answer stand-in, whose loop is 2.12 kohm into 96 fF (0.204 ns), because the bench took the first time point past each crossing and points lie up to 20 ps apart. The crossings are interpolated.
 - The device-stress bench drives the control's edges by PWL, so its plates cannot wait for parted. A first run up to the reset measures the parted edge, and the second run returns the plates 0.4 ns later, the clear-to-output delay of the control in the co-simulation, and checks that parted rose before them. The reset comes at the 3/4-VREF decision with both plates at 0.77 V, for which the input sits at a 0.625 V common mode.
 - The second run of the stress bench did not see the vectors of the first, because ngspice keeps vectors with the plot of their run. The part time goes over in a variable.
+- The settling bench ran the first transition at +0.3 V alone, where the residue after the move is zero. At other inputs (the settling deck with eight inputs, run by hand at ss_hot on the circuits of commit 25ad556) the plates took 14.9 ns at ±0.05 V, 19.2 ns at ±0.6 V and 84.7 ns at ±1.1 V to settle. Once the equalizer let go, 9.9 ns after the move, a large residue drove one preamplifier output to 0.98 V, the input device of the plate near 0 V went into triode, and its channel kicked the plates by up to 14 LSB over about 100 ns. The bench now runs ten inputs from -1.2 to +1.2 V, the n side moving for a negative one, and reports the worst.
+- Cross-gated lvt clamps hold the higher output near 0.42 V at ss_hot, under the tail of an input device with its plate at 0 V. With the clamps alone the plates settled in 3.0 to 3.7 ns at ±1.1 V but 11.1 ns at +1.2 V, and clamps twice as wide gave 3.1 to 3.2 ns at ±1.2 V (hand runs of the settling deck with the comparator changed in the run folder).
+- With the clamps the tail sat 0.25 V lower under a full-scale input. After the join bench's balancing step it climbed 0.5 V at 56 mV/ns at ss_cold, held back by the pair's gate-to-well capacitance on the tail, and the gates were still 5.4 mV off the plates 8 ns later against 1 mV (6.0 mV with the wider clamps, 1.3 mV with ten tail units). The pair's n-well is on vdda, which gives 236 uV of join error and a 0.97 ns decision at ss_cold, and 1.4 to 1.9 ns of settling over the ten inputs at ss_hot.
+- Ending the equalizer's short at the latch reset itself, through a nand, left the -1 mV decision after +300 mV undecided at tt and ss_cold with the clamps in. The outputs amplified the previous input until the bench moved it 3.6 ns after the reset, and then had to come back from the clamp. The long inverters stay, and the short ends 4.6 ns (ff_cold) to 9.9 ns (ss_cold, ss_hot) after the reset.
 
 VCM ladder
 ----------

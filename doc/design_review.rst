@@ -231,7 +231,7 @@ The plan for the two-channel macro, the start input and the drawn comparator was
 Review of the comparator-timing landing
 ---------------------------------------
 
-This finding came from a run outside the committed benches: the device-stress measurement on the control's own sequence through the macro's edge buffers.
+These findings came from runs outside the committed benches: the device-stress measurement on the control's own sequence through the macro's edge buffers, and the first transition of the settling bench at other inputs.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,8 @@ This finding came from a run outside the committed benches: the device-stress me
      - The row says so.
      - minor
      - datasheet.
+   * - T2
+     - Settling was benched only at +0.3 V, where the residue is zero. At ±1.1 V an input device of the preamplifier went into triode and kicked the plates well past 12 ns.
+     - Output clamps, and the pair's n-well on vdda.
+     - major
+     - dac_settling over ten inputs at ss_hot.

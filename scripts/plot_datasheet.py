@@ -87,28 +87,38 @@ def trim_plot(run, output):
 
 
 def settling_plot(run, output):
-    rows = table(folder(run, "dac_settling", "ss_hot") / "dac_settling.txt", 11)
-    # the first transition is ctl_p15 falling through half its swing, as the settling bench takes it
-    high = max(row[3] for row in rows)
-    start = next((index for index, row in enumerate(rows) if row[3] > 0.9 * high), None)
-    edge = None if start is None else next((row[0] for row in rows[start:] if row[3] < 0.5 * high), None)
-    if edge is None:
-        raise PlotError("dac_settling.txt shows no falling edge on ctl_p15")
-    window = [row for row in rows if edge - 5e-9 <= row[0] <= edge + 30e-9]
-    settled = [row for row in rows if edge + 1.1e-6 <= row[0] <= edge + 1.5e-6]
-    if not settled:
-        raise PlotError("dac_settling.txt ends before the settled window")
-    final = sum(row[1] - row[2] for row in settled) / len(settled)
+    where = folder(run, "dac_settling", "ss_hot")
+    cases = where / "dac_settling_cases.txt"
+    if not cases.is_file():
+        raise PlotError(f"{cases} is missing")
+    inputs = cases.read_text().split()
+    if not inputs:
+        raise PlotError(f"{cases} lists no inputs")
     lsb = 2.4 / 1024
     figure, axes = plt.subplots(**FIGURE)
-    axes.plot([(row[0] - edge) * 1e9 for row in window], [(row[1] - row[2] - final) / lsb for row in window])
+    for value in inputs:
+        rows = table(where / f"dac_settling_{value}.txt", 15)
+        # the first transition is the falling plate-7 line of the side that moves (ctl_p15 or ctl_n15)
+        column = 5 if rows[0][5] - rows[-1][5] > 0.5 else 6
+        high = rows[0][column]
+        edge = next((row[0] for row in rows if row[column] < 0.5 * high), None)
+        if edge is None or rows[0][column] - rows[-1][column] < 0.5:
+            raise PlotError(f"dac_settling_{value}.txt shows no falling edge on ctl_p15 or ctl_n15")
+        window = [row for row in rows if edge - 5e-9 <= row[0] <= edge + 30e-9]
+        settled = [row for row in rows if edge + 1.1e-6 <= row[0] <= edge + 1.5e-6]
+        if not settled:
+            raise PlotError(f"dac_settling_{value}.txt ends before the settled window")
+        final = sum(row[3] - row[4] for row in settled) / len(settled)
+        axes.plot([(row[0] - edge) * 1e9 for row in window], [(row[3] - row[4] - final) / lsb for row in window],
+                  linewidth=0.8, label=f"{float(value):+.2f} V")
     for band in (-0.5, 0.5):
         axes.axhline(band, color="grey", linewidth=0.8, linestyle="--")
     axes.axvline(12, color="grey", linewidth=0.8)
     axes.set_ylim(-4, 4)
     axes.set_xlabel("time from the first DAC transition (ns)")
     axes.set_ylabel("top-plate difference off its final value (LSB)")
-    axes.set_title("DAC settling, extracted array, ss_hot")
+    axes.set_title("DAC settling by differential input, extracted array, ss_hot")
+    axes.legend(fontsize=6, ncol=5)
     save(figure, output / "dac_settling.png")
 
 

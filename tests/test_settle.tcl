@@ -31,18 +31,19 @@ proc fails_with {script pattern} {
     return 0
 }
 
-# A synthetic record in the deck's layout. The control line falls at 100 ns,
-# the differential top plate then settles exponentially by step volts with
-# time constant tau. VCM kicks by kick volts and decays in 50 ns. The copy is
-# a capacitor of capacitance farads swept by 0.1 V from 600 ns.
+# A synthetic record in the deck's layout. The control line of side p or n
+# falls at 100 ns, the differential top plate then settles exponentially by
+# step volts with time constant tau. VCM kicks by kick volts and decays in
+# 50 ns. The copy is a capacitor of capacitance farads swept by 0.1 V from
+# 600 ns. The input sources stand at 0.6 V plus and minus half the input.
 proc synthetic {path args} {
     set options [dict merge {
         step -0.3 tau 1e-9 kick 1e-3 capacitance 2.5e-12 control fall
-        mid_low -0.45 stop 1.7e-6 ramp_start 600e-9
+        mid_low -0.45 stop 1.7e-6 ramp_start 600e-9 input 0.3 side p
     } $args]
     dict with options {}
     set edge 100e-9
-    set lines [list "time v(top_p) v(top_n) v(ctl_p15) v(vcm) v(vref) v(xdac.mid_p1) v(xdac.mid_p0) v(xdac.mid_n1) v(xdac.mid_n0) v(cap_top) i(vcap_source)"]
+    set lines [list "time v(inp_source) v(inn_source) v(top_p) v(top_n) v(ctl_p15) v(ctl_n15) v(vcm) v(vref) v(xdac.mid_p1) v(xdac.mid_p0) v(xdac.mid_n1) v(xdac.mid_n0) v(cap_top) i(vcap_source)"]
     set times {}
     for {set t 0.0} {$t < $edge - 1e-9} {set t [expr {$t + 1e-9}]} {
         lappend times $t
@@ -84,8 +85,17 @@ proc synthetic {path args} {
             set cap 0.65
             set current 0.0
         }
-        lappend lines [format "%.6e %.9f %.9f %.6f %.9f 1.2 %.6f %.6f 0.0 0.0 %.6f %.6e" \
-            $t $top_p $top_n $ctl $vcm $mid $mid $cap $current]
+        set still [expr {$control eq "fall" ? 1.8 : 0.0}]
+        if {$side eq "p"} {
+            set ctl_p $ctl
+            set ctl_n $still
+        } else {
+            set ctl_p $still
+            set ctl_n $ctl
+        }
+        lappend lines [format "%.6e %.6f %.6f %.9f %.9f %.6f %.6f %.9f 1.2 %.6f %.6f 0.0 0.0 %.6f %.6e" \
+            $t [expr {0.6 + $input / 2}] [expr {0.6 - $input / 2}] $top_p $top_n $ctl_p $ctl_n \
+            $vcm $mid $mid $cap $current]
     }
     set channel [open $path w]
     puts $channel [join $lines "\n"]
@@ -168,7 +178,57 @@ synthetic $record tau 1e-6
 check "never settles" [fails_with {settle::figures [settle::read_table $record] 1.2} "*never settles*"]
 check "missing column" [fails_with {settle::column [dict create time {0 1}] v(vcm)} "*no column*"]
 
-# the script itself exits non-zero on a missing record
+# the n side's control line is found as well, and two switching lines are refused
+synthetic $record side n
+check "moving n side" [near [dict get [settle::figures [settle::read_table $record] 1.2] settle_ns] $expected 0.05]
+set both [settle::read_table $record]
+dict set both v(ctl_p15) [dict get $both v(ctl_n15)]
+check "both control lines switch" [fails_with {settle::figures $both 1.2} "*found 2*"]
+dict set both v(ctl_p15) [lrepeat [llength [dict get $both time]] 1.8]
+dict set both v(ctl_n15) [dict get $both v(ctl_p15)]
+check "no control line switches" [fails_with {settle::figures $both 1.2} "*found 0*"]
+
+# names and the worst of the cases, unequal values in both orders
+check "tag of a positive input" [expr {[settle::tag 0.05] eq "p50mv"}]
+check "tag of a negative input" [expr {[settle::tag -1.1] eq "n1100mv"}]
+set slow_case [dict create settle_ns 9.0 mid_min_v -0.2]
+set fast_case [dict create settle_ns 2.0 mid_min_v -0.4]
+check "worst, slow first" [near [settle::worst [list $slow_case $fast_case] settle_ns] 9.0 0]
+check "worst, slow last" [near [settle::worst [list $fast_case $slow_case] settle_ns] 9.0 0]
+check "lowest, low first" [near [settle::worst [list $fast_case $slow_case] mid_min_v lowest] -0.4 0]
+check "lowest, low last" [near [settle::worst [list $slow_case $fast_case] mid_min_v lowest] -0.4 0]
+
+# the report over the deck's cases: each case's figures and the worst, in both orders
+proc write_cases {directory inputs} {
+    set channel [open [file join $directory dac_settling_cases.txt] w]
+    puts $channel $inputs
+    close $channel
+}
+set cases_dir [file join $scratch cases]
+file mkdir $cases_dir
+synthetic [file join $cases_dir dac_settling_0.05.txt] input 0.05 tau 1e-9
+synthetic [file join $cases_dir dac_settling_-0.6.txt] input -0.6 side n tau 3e-9 mid_low -0.3
+foreach order {{0.05 -0.6} {-0.6 0.05}} {
+    write_cases $cases_dir $order
+    set report [settle::report $cases_dir 1.2]
+    check "slowest case is the figure, order $order" \
+        [expr {[regexp {\nsettle_ns = ([0-9.]+)} $report -> worst] && abs($worst - 3 * $expected) < 0.15}]
+    check "each case printed, order $order" \
+        [expr {[regexp {settle_ns_p50mv = ([0-9.]+)} $report -> first] && abs($first - $expected) < 0.05
+            && [regexp {settle_ns_n600mv = ([0-9.]+)} $report -> second] && abs($second - 3 * $expected) < 0.15}]
+    check "lowest middle node over the cases, order $order" [regexp {mid_min_v = -0.45\y} $report]
+}
+write_cases $cases_dir {0.05 -0.6 1.1}
+check "missing case table" [fails_with {settle::report $cases_dir 1.2} "*missing file*dac_settling_1.1.txt*"]
+write_cases $cases_dir {0.05 abc}
+check "garbled case list" [fails_with {settle::report $cases_dir 1.2} "*not an input voltage*"]
+write_cases $cases_dir {}
+check "empty case list" [fails_with {settle::report $cases_dir 1.2} "*lists no inputs*"]
+file copy -force [file join $cases_dir dac_settling_0.05.txt] [file join $cases_dir dac_settling_0.6.txt]
+write_cases $cases_dir {0.6}
+check "table run at another input" [fails_with {settle::report $cases_dir 1.2} "*run at 0.0500 V*"]
+
+# the script itself exits non-zero on a missing or garbled record
 unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_VREF)
 set status [catch {exec [info nameofexecutable] [file join $root benches settle.tcl] \
     << "" 2>@1} output]
@@ -176,14 +236,15 @@ check "script fails without its environment" [expr {$status != 0}]
 set env(SIGNOFF_DIR) $scratch
 set env(SIGNOFF_VREF) 1.2
 set status [catch {exec [info nameofexecutable] [file join $root benches settle.tcl]} output]
-check "script fails on a missing record" [expr {$status != 0 && [string match "*missing file*" $output]}]
-file copy -force [file join $scratch garbled.txt] [file join $scratch dac_settling.txt]
+check "script fails on a missing case list" [expr {$status != 0 && [string match "*missing file*" $output]}]
+write_cases $scratch {0.3}
+file copy -force [file join $scratch garbled.txt] [file join $scratch dac_settling_0.3.txt]
 set status [catch {exec [info nameofexecutable] [file join $root benches settle.tcl]} output]
 check "script fails on a garbled record" [expr {$status != 0 && [string match "*not a number*" $output]}]
-synthetic [file join $scratch dac_settling.txt]
+synthetic [file join $scratch dac_settling_0.3.txt]
 set status [catch {exec [info nameofexecutable] [file join $root benches settle.tcl]} output]
 check "script prints its figures" [expr {$status == 0 && [regexp {settle_ns = [0-9.]+} $output]
-    && [regexp {top_cap_ff = 2[45][0-9][0-9]} $output]}]
+    && [regexp {settle_ns_p300mv = [0-9.]+} $output] && [regexp {top_cap_ff = 2[45][0-9][0-9]} $output]}]
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"
