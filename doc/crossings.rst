@@ -16,7 +16,7 @@ ff_cold_high ff      1.98 V -40 C  high
 Results
 -------
 
-The run below was made on 2026-12-25 by `make crossings` (1267 s on 8 cores). The DAC unit array is its capacitance extraction, and every other block is its schematic. Mismatch rows draw five seeds (comparator) or 40 seeds (VCM trim) at each corner, and the range over the seeds is given. Every row was met at every crossing.
+The run below was made on 2026-12-25 by `make crossings` (1267 s on 8 cores), before the comparator's output clamps and the settling bench's ten inputs. Its comparator and settling rows are superseded by the runs of 2026-12-26 further down. The DAC unit array is its capacitance extraction, and every other block is its schematic. Mismatch rows draw five seeds (comparator) or 40 seeds (VCM trim) at each corner, and the range over the seeds is given. Every row was met at every crossing.
 
 ========================== ======= ============ ============ ============ ============ ============
 row                        limit   ss_cold_low  ff_hot_high  ff_hot_low   ss_hot_low   ff_cold_high
@@ -40,6 +40,27 @@ VDDA overshoot (mV)        20      3.07         2.96         3.28         3.33  
 ========================== ======= ============ ============ ============ ============ ============
 
 The spread of the comparator's offset over the five seeds (a stretch row) is 1.18 to 1.65 mV rms over the five crossings, the largest at ss_cold_low.
+
+Comparator and settling at the crossings, 2026-12-26
+----------------------------------------------------
+
+The comparator, comparator_offset and dac_settling benches were run again at the five crossings on the circuits of commit fd56c10 (the comparator with its output clamps and the pair's n-well on vdda, the settling bench at ten inputs from -1.2 to +1.2 V), by `signoff sim crossings/crossings.toml BENCH --corner CORNER` one bench and corner at a time. The other rows were not run again.
+
+========================== ======= ============ ============ ============ ============ ============
+row                        limit   ss_cold_low  ff_hot_high  ff_hot_low   ss_hot_low   ff_cold_high
+========================== ======= ============ ============ ============ ============ ============
+comparator decision (ns)   5       0.960        0.710        0.704        0.930        0.412
+comparator offset shift    0.6     0.06 to 0.09 0 to 0.22    0 to 0.31    0.03 to 0.16 0 to 0.06
+(mV)
+join margin (ns)           >= 0.5  2.34         2.34         2.44         3.26         0.955
+hold gap (ns)              >= 0.1  1.74         1.42         1.42         1.98         0.74
+join time constant (ns)    1       0.17         0.17         0.18         0.23         0.08
+join error (uV)            586     262          146          158          197          98
+comparator noise (mV rms)  0.47    0.130        0.204        0.196        0.160        0.129
+DAC settling (ns)          12      1.57         852.8        909.1        11.24        0.67
+========================== ======= ============ ============ ============ ============ ============
+
+DAC settling is missed at ff and 125 C (ff_hot_high and ff_hot_low) at ±1.1 and ±1.2 V, and is met at every other input there in 0.96 to 1.59 ns. The plates settle within 2 ns there too, and then drift toward each other by 2.8 to 3.9 mV/us of difference through leakage, so the value that the bench takes as settled, 1.1 to 1.5 us after the move, lies 1.1 to 2.5 LSB from the value at 12 ns. The case is listed in signoff/pending and in the design notes (open cases). At ss_hot_low the ±1.2 V inputs settle in 11.0 and 11.2 ns, where the kick left at the equalizer's release and 0.9 mV/us of the same drift add up to 0.46 LSB at 12 ns.
 
 Earlier failures
 ----------------

@@ -3,7 +3,7 @@ lilsar_vcm_trim datasheet
 
 lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY130 (sky130A) for motor-current and position channels. It converts a differential input of ±VREF (±1.2 V, 1 LSB = 2.344 mV) in 16 cycles of a 32 MHz clock and puts out the raw offset-binary code with a valid strobe. The conversion uses the asymmetric binary search with monotonic switching between VREF, VCM and GND, so that the first comparison is made against a quarter of VREF and the switching energy stays low. VCM is made on chip from VREF by a res_high_po ladder with a 5-bit trim on pins and a Miller buffer with 509 pF of MIM decoupling, and it is trimmed once in production.
 
-Every figure below names its run, its corner and its view. Unless noted, the run is the CI run of 2026-12-25 at commit e4102b7, in which .ci/run ran `signoff run` on signoff/adc.toml and signoff/dac_array.toml in a clean clone (2218 s on 8 cores). "Extracted" means that the DAC unit array is its drawn layout, extracted for capacitance by signoff, with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads). "Schematic" means that the bench holds no drawn block. "Model" is the real-number SystemVerilog model, whose parameters come from block simulations at the same corner in the same run.
+Every figure below names its run, its corner and its view. Unless noted, the run is the CI run of 2026-12-26 at commit fd56c10, in which .ci/run ran `signoff run` on signoff/adc.toml and signoff/dac_array.toml in a clean clone (3786 s on 8 cores). "Extracted" means that the DAC unit array is its drawn layout, extracted for capacitance by signoff, with every other block as its schematic (hand-written SPICE with junction areas and estimated wire loads). "Schematic" means that the bench holds no drawn block. "Model" is the real-number SystemVerilog model, whose parameters come from block simulations at the same corner in the same run.
 
 Block diagram
 -------------
@@ -124,13 +124,13 @@ Electrical characteristics
      - extracted
    * - offset spread
      - five mismatch seeds
-     - sigma 0.71 LSB
+     - sigma 0.59 LSB
      - reported
      - converter
      - tt
      - extracted
    * - gain error at full scale
-     - 512 LSB from mid-scale, from the same line; from the transition bench's line through eight transitions (make transitions, design notes)
+     - 512 LSB from mid-scale, from the same line; from the transition bench's line through eight transitions (make transitions, design notes, runs before the comparator's output clamps)
      - 0 LSB at each corner; 0.16 to 0.17 LSB (tt), 0.37 LSB (ss_hot), 0.42 to 0.49 LSB (ss_cold) from the transitions
      -
      - converter
@@ -138,14 +138,14 @@ Electrical characteristics
      - extracted
    * - worst code off the line
      - five mismatch seeds
-     - 0 to 0.61 LSB
+     - 0.42 to 0.62 LSB
      - 2 LSB (project)
      - converter
      - tt
      - extracted
    * - ENOB near Nyquist
      - -0.5 dBFS, 2039 cycles in 4096 samples, kT/C, comparator noise estimated from .noise, unit mismatch, VCM trimmed at 27 C
-     - 9.83 bit (ss_hot), 9.83 bit (tt); 9.78 to 9.83 bit on five seeds at ss_hot
+     - 9.84 bit (ss_hot), 9.84 bit (tt); 9.79 to 9.84 bit on five seeds at ss_hot
      - 9.3 bit at ss_hot
      - model
      - ss_hot, tt
@@ -173,63 +173,63 @@ Electrical characteristics
      - extracted
    * - unit capacitance
      - cap_mim_m3_1, 3 x 3 um, from the MSB plate
-     - 22.03 fF (tt), 25.66 fF (ss_hot)
+     - 22.02 fF (tt), 25.66 fF (ss_hot)
      -
      - model (array_charge)
      - tt, ss_hot
      - extracted
    * - top-plate capacitance besides the units
      - array side of the comparator's switches / comparator joined after sampling
-     - 3.34 fF / 186 fF (tt), 203 fF (ss_hot) a side
+     - 3.34 fF / 151 fF (tt), 169 fF (ss_hot) a side
      - 6 fF array side (budget)
      - model (array_charge, comparator)
      - tt, ss_hot
      - extracted / schematic
    * - average switching energy
      - 1024 code centres, C the unit, VCM charge counted at VCM
-     - 2.94 C VREF^2 on the ideal array; 6.22 (tt) and 5.85 (ss_hot) with the measured capacitances and the buses' coupling
+     - 2.94 C VREF^2 on the ideal array; 6.03 (tt) and 5.69 (ss_hot) with the measured capacitances and the buses' coupling
      -
      - model
      - tt, ss_hot
      - model
    * - analog power while converting
      - supply and VREF, six conversions
-     - 0.412 mW (tt), 0.380 mW (ss_hot), 0.273 mW (ss_cold), 0.476 mW (ff_cold)
+     - 0.412 mW (tt), 0.380 mW (ss_hot), 0.273 mW (ss_cold), 0.475 mW (ff_cold)
      - 1.2 mW at tt (design sum 0.6 mW)
      - converter
      - all four
      - extracted
    * - DAC settling after the first transition
-     - to 0.5 LSB, VCM buffer loaded
-     - 1.45 ns
+     - to 0.5 LSB, VCM buffer loaded, differential inputs of ±0.05, +0.15, +0.3, ±0.6, ±1.1 and ±1.2 V
+     - 1.41 to 1.95 ns, the longest at -1.2 V
      - 12 ns at ss_hot
      - dac_settling
      - ss_hot
      - extracted
    * - comparator decision
      - 1 mV, clock edge to a valid output
-     - 0.958 ns
+     - 0.968 ns
      - 5 ns at ss_cold
      - comparator
      - ss_cold
      - schematic
    * - comparator input noise
      - estimate from .noise, latch left out
-     - 0.161 to 0.184 mV rms
+     - 0.127 to 0.162 mV rms
      - 0.47 mV (project)
      - comparator
      - all four
      - schematic
    * - comparator input switches
      - join after the sampling switches open, hold to join gap, join time constant, error left by the join
-     - at least 1.04 ns, 0.68 ns, at most 0.467 ns, at most 182 uV (worst of four corners)
+     - at least 1.04 ns, 0.74 ns, at most 0.213 ns, at most 236 uV (worst of four corners)
      - 0.5 ns, 0.1 ns, 1 ns, 586 uV (project)
      - comparator
      - all four
      - schematic
    * - comparator offset spread
      - five mismatch seeds, mean over common modes of 0.30 to 0.75 V
-     - sigma 0.94 mV
+     - sigma 0.99 mV
      - reported
      - comparator_offset
      - tt
@@ -278,21 +278,21 @@ Electrical characteristics
      - schematic
    * - VDDA overshoot
      - die side of the bond wire, six conversions
-     - 2.99 to 4.59 mV
+     - 2.99 to 4.57 mV
      - 20 mV (project)
      - converter
      - all four
      - extracted
    * - VCM at the comparator's strobes
      - against its idle value, every strobe of the six conversions, worst
-     - 1.048 mV (tt), 0.990 mV (ss_hot), 0.917 mV (ss_cold), 1.113 mV (ff_cold)
+     - 1.070 mV (tt), 1.008 mV (ss_hot), 0.934 mV (ss_cold), 1.135 mV (ff_cold)
      - 1.2 mV (project)
      - converter
      - all four
      - extracted
    * - device stress over the local rails
      - the device_stress bench's scripted edges only: full-scale input steps, conversions ending at plates of 0.75 to 0.78 V, a reset mid-conversion. The hold edges of the control's own sequence (the first conversion after a reset, with an input at a rail) stress xpass more and are not covered by these figures
-     - 61.4 mV (tt), 71.3 mV (ss_hot), 75.8 mV (ss_cold), 70.2 mV (ff_cold)
+     - 61.4 mV (tt), 71.5 mV (ss_hot), 75.9 mV (ss_cold), 70.2 mV (ff_cold)
      - 100 mV (project)
      - device_stress
      - all four
@@ -342,7 +342,7 @@ The curves are drawn by scripts/plot_datasheet.py (`make plots`) from the run fo
 
 .. figure:: dac_settling.png
 
-   Top-plate difference after the first DAC transition, extracted array with the VCM buffer loaded, ss_hot.
+   Top-plate difference after the first DAC transition at each of the ten inputs, extracted array with the VCM buffer loaded, ss_hot.
 
 .. figure:: vcm_buffer_loop.png
 

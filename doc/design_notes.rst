@@ -85,7 +85,7 @@ Comparator
 - The second run of the stress bench did not see the vectors of the first, because ngspice keeps vectors with the plot of their run. The part time goes over in a variable.
 - The settling bench ran the first transition at +0.3 V alone, where the residue after the move is zero. At other inputs (the settling deck with eight inputs, run by hand at ss_hot on the circuits of commit 25ad556) the plates took 14.9 ns at ±0.05 V, 19.2 ns at ±0.6 V and 84.7 ns at ±1.1 V to settle. Once the equalizer let go, 9.9 ns after the move, a large residue drove one preamplifier output to 0.98 V, the input device of the plate near 0 V went into triode, and its channel kicked the plates by up to 14 LSB over about 100 ns. The bench now runs ten inputs from -1.2 to +1.2 V, the n side moving for a negative one, and reports the worst.
 - Cross-gated lvt clamps hold the higher output near 0.42 V at ss_hot, under the tail of an input device with its plate at 0 V. With the clamps alone the plates settled in 3.0 to 3.7 ns at ±1.1 V but 11.1 ns at +1.2 V, and clamps twice as wide gave 3.1 to 3.2 ns at ±1.2 V (hand runs of the settling deck with the comparator changed in the run folder).
-- With the clamps the tail sat 0.25 V lower under a full-scale input. After the join bench's balancing step it climbed 0.5 V at 56 mV/ns at ss_cold, held back by the pair's gate-to-well capacitance on the tail, and the gates were still 5.4 mV off the plates 8 ns later against 1 mV (6.0 mV with the wider clamps, 1.3 mV with ten tail units). The pair's n-well is on vdda, which gives 236 uV of join error and a 0.97 ns decision at ss_cold, and 1.4 to 1.9 ns of settling over the ten inputs at ss_hot.
+- With the clamps the tail sat 0.25 V lower under a full-scale input. After the join bench's balancing step it climbed 0.5 V at 56 mV/ns at ss_cold, held back by the pair's gate-to-well capacitance on the tail, and the gates were still 5.4 mV off the plates 8 ns later against 1 mV (6.0 mV with the wider clamps, 1.3 mV with ten tail units). The pair's n-well is on vdda, which gives 236 uV of join error and a 0.97 ns decision at ss_cold, and 1.41 to 1.95 ns of settling over the ten inputs at ss_hot (CI run at commit fd56c10).
 - Ending the equalizer's short at the latch reset itself, through a nand, left the -1 mV decision after +300 mV undecided at tt and ss_cold with the clamps in. The outputs amplified the previous input until the bench moved it 3.6 ns after the reset, and then had to come back from the clamp. The long inverters stay, and the short ends 4.6 ns (ff_cold) to 9.9 ns (ss_cold, ss_hot) after the reset.
 
 VCM ladder
@@ -193,15 +193,17 @@ Conversion control flow
 - Timing after extract_parasitics alone left 558 drivers without parasitics. The script writes and reads the SPEF, and fails if a loaded driver has none.
 - Icarus gives wrong and sticky answers for $isunknown on a concatenation. The reset test checks each output on its own.
 - In the CI run at commit 6bcc942 the flow had not finished in its 10 minutes, since the nine converter runs (695 to 924 s each with 0.2 ns steps) and the other benches held all eight cores. It has 30 minutes.
+- In the CI run at commit fd56c10 (3786 s in all) the converter runs took 1192 to 1457 s and the flow 1413 s, against 30 minutes each. A converter run at tt with the earlier comparator and one with the clamps took 1270 and 1268 s side by side on the same machine, so the clamps did not slow it. Both benches have 40 minutes.
 
 Open cases
 ----------
 
 - After an ideal 0.4 pC kick the VCM buffer is back within 0.1 mV in 0.18 to 0.31 us, then overshoots by 0.17 to 0.20 mV, which peaks 0.6 to 0.8 us after the kick and lasts about 1.5 us.
 - While the supply ramps, VCM overshoots to 0.88 V at ss_cold (0.75 V at tt), because the first stage winds up while slewing. ready_us still meets its limit.
-- The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it was 3.9 Cu VREF^2, since the joined comparator input adds 8 to 9 units to each top plate. Since the model counts the bottom-plate buses' coupling in the charge of every move it reads 6.22 (tt) and 5.85 Cu VREF^2 (ss_hot) in the CI run at commit e4102b7; the rise has not been taken apart term by term.
+- The average switching energy of the sequence (2.94 Cu VREF^2 on an ideal array) is 0.38 of the 7.8 CVREF^2 of the asymmetric binary search switching paper, section 4, whose accounting is not given in the text. With the measured capacitances it was 3.9 Cu VREF^2 while the joined comparator input added 8 to 9 units to each top plate. Since the model counts the bottom-plate buses' coupling in the charge of every move it reads 6.03 (tt) and 5.69 Cu VREF^2 (ss_hot) in the CI run at commit fd56c10, with the joined input at about 7 units. The rise has not been taken apart term by term.
 - The model's VCM kick during the code-639 conversion peaks at 0.71 mV against 0.85 mV in the transistors at tt, and 0.61 against 0.79 mV at ss_cold, with both cancellations in place (converter at commit 1b12b39). It counts the charge through the plates, the bottom-plate buses' coupling and the cancellation capacitors, but not the drain junctions and gate charge of the plate switches (0.06 pC a 64-unit move, VCM kick above).
 - The model's gain at the search's thresholds differs from the transistors' by 0.12 to 0.25 LSB (gain at the search's thresholds, above), high at tt and ss_hot and low at ss_cold. The six codes of the converter do not show it, and model_gain_agreement on them holds only while no input lies within that difference of a transition.
-- The joined comparator input is 0.16 to 0.28 pF a side. It attenuates the sampled input and every DAC step alike by 4 to 8%, which raises the input-referred offset and noise of the comparator by as much.
-- The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (2926 fF at tt, 3401 fF at ss_hot) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
+- The joined comparator input is 151 fF a side at tt and 169 fF at ss_hot (the model's parameters in the CI run at commit fd56c10). It attenuates the sampled input and every DAC step alike by about 5%, which raises the input-referred offset and noise of the comparator by as much.
+- The capacitance copy of dac_settling holds its comparator joined, so top_cap_ff (3430 fF at ss_hot in the CI run at commit fd56c10) includes the pair and is no longer the array side alone. The gain error is read from the converter instead.
 - The join time constant reaches 0.65 ns at ss, 125 C with low passives, under its 1 ns row but with little margin.
+- At ff and 125 C (crossings ff_hot_high and ff_hot_low) the plates drift after a ±1.1 or ±1.2 V input has been sampled. At ff_hot_high and +1.2 V the higher plate falls by 1.9 mV/us and the lower one rises by 0.9 mV/us, so the settling bench's value at 1.1 to 1.5 us lies 1.1 to 2.5 LSB from the one at 12 ns, and settle_ns reads 758 to 909 ns there. The comparator's hold switches were ruled out (eight times as long, they left the higher plate's drift unchanged and the lower one's larger), and the devices around the input switches' bootstrap capacitors are suspected but not yet broken down. Over the 375 ns from the hold edge to the last decision the drift would come to 1 to 1.5 mV, an estimate from the rate that no converter run at that corner has checked.

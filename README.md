@@ -21,27 +21,27 @@ lilsar_vcm_trim is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on SKY
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 at commit e4102b7 (.ci/run in a clean clone with an empty HOME, 2218 s on 8 cores). signoff/adc.toml ended in SIGNOFF OPEN with 27 of 33 spec items and all four planted faults passed; the six open rows belong to the two-channel macro, which is not built yet, and are listed in signoff/pending with the undrawn comparator. signoff/dac_array.toml ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off. The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it; every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The model is the real-number SystemVerilog model, with its parameters from block simulations at the same corner. doc/datasheet.rst states every figure with its run, corner and view.
+The figures below come from the CI run of 2026-12-26 at commit fd56c10 (.ci/run in a clean clone with an empty HOME, 3786 s on 8 cores). signoff/adc.toml ended in SIGNOFF OPEN with 27 of 33 spec items and all four planted faults passed; the six open rows belong to the two-channel macro, which is not built yet, and are listed in signoff/pending with the undrawn comparator and a settling miss at two crossings. signoff/dac_array.toml ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off. The DAC unit array is its drawn layout, extracted for capacitance by signoff, in every bench that holds it; every other block is its schematic (hand-written SPICE with junction areas and estimated wire loads). The model is the real-number SystemVerilog model, with its parameters from block simulations at the same corner. doc/datasheet.rst states every figure with its run, corner and view.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
 | converter code error, six DC inputs | 2 LSB | 0 | 0 | 0 | 0 | converter |
-| converter code error off its straight line, five seeds (project row) | 2 LSB | 0.611 | | | | converter |
+| converter code error off its straight line, five seeds (project row) | 2 LSB | 0.615 | | | | converter |
 | model against the transistors, six DC codes (model_error_lsb) | 1 LSB | 0 | 0 | 0 | 0 | converter (model) |
 | gain of model and transistors, difference (project row) | 0.25 LSB | 0 | 0 | 0 | 0 | converter (model) |
-| VCM at the comparator's strobes against idle (project row) | 1.2 mV | 1.048 mV | 0.990 mV | 0.917 mV | 1.113 mV | converter |
-| model ENOB near Nyquist, -0.5 dBFS | 9.3 bit at ss_hot | 9.83 | 9.83; 9.78 to 9.83 on five seeds | | | model |
-| analog power while converting | 1.2 mW at tt | 0.412 mW | 0.380 mW | 0.273 mW | 0.476 mW | converter |
-| device stress over the local supply, the bench's scripted edges (project row) | 100 mV | 61.4 mV | 71.3 mV | 75.8 mV | 70.2 mV | device_stress |
-| DAC settling to 0.5 LSB, first transition | 12 ns at ss_hot | | 1.45 ns | | | dac_settling |
-| comparator decision on 1 mV | 5 ns at ss_cold | | | 0.958 ns | | comparator |
+| VCM at the comparator's strobes against idle (project row) | 1.2 mV | 1.070 mV | 1.008 mV | 0.934 mV | 1.135 mV | converter |
+| model ENOB near Nyquist, -0.5 dBFS | 9.3 bit at ss_hot | 9.84 | 9.84; 9.79 to 9.84 on five seeds | | | model |
+| analog power while converting | 1.2 mW at tt | 0.412 mW | 0.380 mW | 0.273 mW | 0.475 mW | converter |
+| device stress over the local supply, the bench's scripted edges (project row) | 100 mV | 61.4 mV | 71.5 mV | 75.9 mV | 70.2 mV | device_stress |
+| DAC settling to 0.5 LSB, first transition, worst of ten inputs from -1.2 to +1.2 V | 12 ns at ss_hot | | 1.95 ns | | | dac_settling |
+| comparator decision on 1 mV | 5 ns at ss_cold | | | 0.968 ns | | comparator |
 | VCM after trim, worst of 40 seeds | 0.1 % | 0.083 % | | | | vcm_trim |
 | VCM buffer phase margin, 509 pF and both cancellations | 50 deg | 65.1 | 63.0 | 64.8 | 65.0 | vcm_buffer_loop |
 | VCM start-up from a supply ramp | 20 us | 3.46 us | 4.38 us | 8.28 us | 1.99 us | vcm_startup |
 | conversion control: failed checks, reset unknowns | 0, 0 | 0 of 3580 conversions, 0 of 154 edges | | | | logic (Icarus) |
 | routed conversion control: violations, setup and hold slack | 0, at least 0 ns | 0, 0.213 ns, 0.145 ns | | | | flow |
 
-The converter codes all six inputs exactly at the trim search's code (15 at every corner), and so does the model. Its deck steps at most 0.2 ns with the default truncation tolerance, 695 to 924 s of ngspice a run in CI: with looser settings the code-904 input coded 905 at ss_cold or ss_hot, since it lies near a transition there. At the search's thresholds the transistors' gain error is 0.16 to 0.17 LSB at tt and 0.37 to 0.49 LSB at ss, and the model's differs from it by 0.12 to 0.25 LSB (doc/design_notes.rst, gain at the search's thresholds). The comparator's join and noise rows, the VDDA overshoot and the stretch rows are in the datasheet. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and every row held there (doc/crossings.rst).
+The converter codes all six inputs exactly at the trim search's code (15 at every corner), and so does the model. Its deck steps at most 0.2 ns with the default truncation tolerance, 1192 to 1457 s of ngspice a run in CI: with looser settings the code-904 input coded 905 at ss_cold or ss_hot, since it lies near a transition there. At the search's thresholds the transistors' gain error was 0.16 to 0.17 LSB at tt and 0.37 to 0.49 LSB at ss, and the model's differed from it by 0.12 to 0.25 LSB (doc/design_notes.rst, gain at the search's thresholds). Those transition runs predate the comparator's output clamps and have not been repeated. The comparator's join and noise rows, the VDDA overshoot and the stretch rows are in the datasheet. Every block's bench was also run at the five crossings of the specification's ranges before the model and the flow existed, and the comparator and settling benches again with the clamps. Every row held there except settling at ±1.1 and ±1.2 V at ff and 125 C, where the plates drift through leakage after settling (doc/crossings.rst).
 
 ## Use
 
